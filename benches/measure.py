@@ -1,0 +1,292 @@
+"""Cycle-by-cycle figures of the oscillator benches, read from ngspice wrdata files."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+SETTLE_CYCLES = 40
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of a file written with wr_singlescale and wr_vecnames set."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, the header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+    data = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    if numpy.any(numpy.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(data, name, path="data"):
+    if name not in data:
+        raise MeasureError(f"{path}: no column {name} (has {', '.join(data)})")
+    return data[name]
+
+
+def crossings(time, value, level=0.0, rising=True):
+    """Times where value crosses level in one direction, linearly interpolated."""
+    above = value > level
+    if rising:
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    first, second = value[index] - level, value[index + 1] - level
+    return time[index] + (time[index + 1] - time[index]) * first / (first - second)
+
+
+def cycles(time, value, level=0.0):
+    """Start times of whole cycles between rising crossings, with each cycle's frequency and peak."""
+    edges = crossings(time, value, level)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two rising crossings: no oscillation")
+    starts, ends = edges[:-1], edges[1:]
+    frequency = 1.0 / (ends - starts)
+    peak = numpy.empty(len(starts))
+    for number, (start, end) in enumerate(zip(starts, ends)):
+        inside = (time >= start) & (time <= end)
+        piece = value[inside]
+        peak[number] = (piece.max() - piece.min()) / 2 if piece.size else 0.0
+    return starts, ends, frequency, peak
+
+
+def final(values, count=SETTLE_CYCLES):
+    if len(values) < count:
+        raise MeasureError(f"only {len(values)} cycles, the final value needs {count}")
+    return float(numpy.mean(values[-count:]))
+
+
+def settle_time(ends, values, target, bound, start, stop):
+    """Time from start after which every later cycle lies within bound (relative) of target.
+
+    A run whose final window still breaks the bound has not settled, and gets the whole
+    time from start to stop, so a limit shorter than the run fails."""
+    outside = numpy.nonzero(numpy.abs(values - target) > bound * abs(target))[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] >= len(values) - SETTLE_CYCLES:
+        print(f"note: not settled within {(stop - start) * 1e9:.1f} ns", file=sys.stderr)
+        return float(stop - start)
+    return max(0.0, float(ends[outside[-1]] - start))
+
+
+def mean_frequency(time, value, count=SETTLE_CYCLES):
+    """Frequency over the last count whole cycles."""
+    edges = crossings(time, value)
+    if len(edges) < count + 1:
+        raise MeasureError(f"only {max(len(edges) - 1, 0)} cycles, the window needs {count}")
+    return count / (edges[-1] - edges[-1 - count])
+
+
+def duty_cycles(time, value, level):
+    """Start, end and high fraction of each whole cycle of a clock."""
+    rises = crossings(time, value, level, rising=True)
+    falls = crossings(time, value, level, rising=False)
+    starts, ends, duty = [], [], []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise MeasureError(f"a cycle at {start * 1e9:.3f} ns has {inside.size} falling edges")
+        starts.append(start)
+        ends.append(end)
+        duty.append((inside[0] - start) / (end - start))
+    if not duty:
+        raise MeasureError("the clock has no whole cycle")
+    return numpy.array(starts), numpy.array(ends), numpy.array(duty)
+
+
+def swings(time, value, starts, ends):
+    result = numpy.empty(len(starts))
+    for number, (start, end) in enumerate(zip(starts, ends)):
+        piece = value[(time >= start) & (time <= end)]
+        result[number] = piece.max() - piece.min() if piece.size else 0.0
+    return result
+
+
+def clock_settle(time, value, vdd, start, duty_bound=0.03, swing_share=0.9):
+    """Time from start after which every cycle swings over swing_share of vdd with duty 50% +- duty_bound."""
+    starts, ends, duty = duty_cycles(time, value, vdd / 2)
+    if len(duty) < SETTLE_CYCLES:
+        raise MeasureError(f"only {len(duty)} clock cycles, the final window needs {SETTLE_CYCLES}")
+    swing = swings(time, value, starts, ends)
+    bad = (numpy.abs(duty - 0.5) > duty_bound) | (swing < swing_share * vdd)
+    # reuse the tank rule on a 0/1 figure; a clock that starts late has not settled before its first edge
+    return max(settle_time(ends, 1.0 - bad, 1.0, 0.5, start, time[-1]), float(starts[0] - start))
+
+
+def window(time, value, count=SETTLE_CYCLES, level=None):
+    """The last count whole cycles of a signal, cut at its rising crossings."""
+    edges = crossings(time, value, numpy.mean(value) if level is None else level)
+    if len(edges) < count + 1:
+        raise MeasureError(f"only {max(len(edges) - 1, 0)} cycles, the window needs {count}")
+    inside = (time >= edges[-1 - count]) & (time <= edges[-1])
+    return time[inside], value[inside]
+
+
+def tank(path, enable):
+    """Settle times, final frequency and amplitude of the differential tank voltage."""
+    data = read_wrdata(path)
+    time = column(data, "time", path)
+    vdiff = column(data, "v(xdut.tp)", path) - column(data, "v(xdut.tn)", path)
+    starts, ends, frequency, peak = cycles(time, vdiff)
+    f_final, a_final = final(frequency), final(peak)
+    return {
+        "freq_settle_ns": settle_time(ends, frequency, f_final, 0.005, enable, time[-1]) * 1e9,
+        "amp_settle_ns": settle_time(ends, peak, a_final, 0.10, enable, time[-1]) * 1e9,
+        "f_ghz": mean_frequency(time, vdiff) * 1e-9,
+        "amp_vpk": a_final,
+    }, data
+
+
+def uncovered(ranges, low, high):
+    """Length of [low, high] that no (fmin, fmax) range covers."""
+    pieces = sorted((max(min(a, b), low), min(max(a, b), high)) for a, b in ranges)
+    covered, reach = 0.0, low
+    for start, end in pieces:
+        if end <= reach:
+            continue
+        covered += end - max(start, reach)
+        reach = end
+    return (high - low) - covered
+
+
+def settled_min(data, name, path, after):
+    time = column(data, "time", path)
+    value = column(data, name, path)
+    inside = time >= after
+    if not numpy.any(inside):
+        raise MeasureError(f"{path}: no samples after {after * 1e9:.1f} ns")
+    return float(value[inside].min())
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def run_startup(folder, enable):
+    path = folder / "startup.dat"
+    figures, data = tank(path, enable)
+    for name in ("amp_settle_ns", "freq_settle_ns", "f_ghz", "amp_vpk"):
+        emit(name, figures[name])
+    after = enable + max(figures["amp_settle_ns"], figures["freq_settle_ns"]) * 1e-9
+    vsd = column(data, "v(vdd)", path) - column(data, "v(xdut.xbias.tdrain)", path)
+    data["tail_vsd"] = vsd
+    emit("tail_vsd_min_v", settled_min(data, "tail_vsd", path, after))
+
+
+def run_tune(folder, bands, enable, low=2.2e9, high=2.6e9):
+    ranges, amplitudes, frequencies = [], [], []
+    for band in bands:
+        pair = []
+        for end in ("min", "max"):
+            path = folder / f"tune_b{band}_{end}.dat"
+            figures, _ = tank(path, enable)
+            emit(f"f_b{band}_{end}_ghz", figures["f_ghz"])
+            emit(f"amp_b{band}_{end}_vpk", figures["amp_vpk"])
+            pair.append(figures["f_ghz"] * 1e9)
+            amplitudes.append(figures["amp_vpk"])
+        ranges.append(tuple(pair))
+        frequencies.extend(pair)
+    emit("f_min_ghz", min(frequencies) * 1e-9)
+    emit("f_max_ghz", max(frequencies) * 1e-9)
+    emit("uncovered_mhz", uncovered(ranges, low, high) * 1e-6)
+    emit("amp_vpk", min(amplitudes))
+
+
+def run_push(folder, enable, vdd_low, vdd_high):
+    results = {}
+    for end in ("low", "high"):
+        path = folder / f"push_{end}.dat"
+        figures, data = tank(path, enable)
+        results[end] = figures["f_ghz"] * 1e9
+        emit(f"f_{end}_ghz", figures["f_ghz"])
+        emit(f"amp_{end}_vpk", figures["amp_vpk"])
+        vsd = column(data, "v(vdd)", path) - column(data, "v(xdut.xbias.tdrain)", path)
+        data["tail_vsd"] = vsd
+        emit(f"tail_vsd_{end}_v", settled_min(data, "tail_vsd", path, enable + 100e-9))
+    emit("kvdd_mhz_per_v", abs(results["high"] - results["low"]) / (vdd_high - vdd_low) * 1e-6)
+
+
+def run_clock(folder, points, enable, vdd):
+    worst = {"swing_pct": math.inf, "settle_ns": 0.0, "duty_low": math.inf, "duty_high": -math.inf}
+    for point in points:
+        path = folder / f"clock_{point}.dat"
+        data = read_wrdata(path)
+        time = column(data, "time", path)
+        for side in ("outp", "outn"):
+            value = column(data, f"v({side})", path)
+            settle = clock_settle(time, value, vdd, enable)
+            cut_time, cut_value = window(time, value, level=vdd / 2)
+            starts, ends, duty = duty_cycles(cut_time, cut_value, vdd / 2)
+            swing = swings(cut_time, cut_value, starts, ends).min() / vdd * 100
+            mean_duty = float(numpy.mean(duty)) * 100
+            emit(f"duty_{point}_{side}_pct", mean_duty)
+            emit(f"swing_{point}_{side}_pct", swing)
+            worst["swing_pct"] = min(worst["swing_pct"], swing)
+            worst["settle_ns"] = max(worst["settle_ns"], settle * 1e9)
+            worst["duty_low"] = min(worst["duty_low"], mean_duty)
+            worst["duty_high"] = max(worst["duty_high"], mean_duty)
+    emit("swing_pct", worst["swing_pct"])
+    emit("settle_ns", worst["settle_ns"])
+    # The duty figure is the one furthest from 50%, so one row bounds both outputs at every point.
+    furthest = worst["duty_low"] if 50 - worst["duty_low"] >= worst["duty_high"] - 50 else worst["duty_high"]
+    emit("duty_pct", furthest)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="measure", description=__doc__)
+    parser.add_argument("bench", choices=("startup", "tune", "push", "clock"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--enable-ns", type=float, default=10.0)
+    options = parser.parse_args(arguments)
+    folder = Path(options.folder)
+    enable = options.enable_ns * 1e-9
+    try:
+        if options.bench == "startup":
+            run_startup(folder, enable)
+        elif options.bench == "tune":
+            run_tune(folder, range(8), enable)
+        elif options.bench == "push":
+            run_push(folder, enable, float(environment("SIGNOFF_VDD_MIN")), float(environment("SIGNOFF_VDD_MAX")))
+        else:
+            run_clock(folder, ("b3_mid", "b0_max", "b7_min"), enable, float(environment("SIGNOFF_VDD")))
+    except MeasureError as error:
+        print(f"measure {options.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+if __name__ == "__main__":
+    sys.exit(main())

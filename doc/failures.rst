@@ -1,0 +1,60 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Runs
+are ``signoff sim signoff/oravo.toml BENCH --corner CORNER`` on the schematic
+unless stated.
+
+Tail out of saturation at the tank's peaks
+------------------------------------------
+
+The first cut (PMOS pair 40 um, NMOS pair 60 um, vbp 0.3 V) left the tail
+only 0.065 to 0.083 V of source-drain voltage at tt (startup bench, bands 0
+and 7). The PMOS that drives the high tank node must have ptail above that
+node, so ptail rides at the tank's common mode plus half the differential
+amplitude plus the PMOS drop, and vbp lifts the whole stack. We lowered vbp to
+0.2 V and widened both pairs to 80 um, which lowers the PMOS drop and the
+common mode. The tail now keeps 0.22 to 0.24 V at tt. At the slow corner it
+keeps 0.10 to 0.12 V, which still misses the 0.15 V row (listed).
+
+PMOS pair in triode with vbp too low
+------------------------------------
+
+With vbp at 0.1 V the tail kept 0.24 V, but the amplitude in band 7 fell from
+0.63 to 0.49 V at tt (startup bench). Near the zero crossings both PMOS were in
+triode and shunted the tank. vbp of 0.2 V was kept as the compromise.
+
+Lossy bank switches
+-------------------
+
+With 20 um switches the bank unit's on-state Q was about 13 and band 7 reached
+only 0.58 V at tt (startup bench). Seven units on put roughly 0.6 kohm across
+a tank of about 190 ohm. The switches were widened to 60 um (on-state Q near
+40, tank bench), which raised band 7 to 0.68 V before the pairs were widened.
+
+Varactor array three times too large
+------------------------------------
+
+The first tank had 21 varactor units. The cv bench measured a large-signal
+ratio of 1.39, so the span covered 3.2 to 4.2 bank LSBs where 1.1 is enough,
+and Kvco (hence pushing) was higher than needed. The array was cut to 10 units
+and a pair of fixed cap_cmim capacitors (15.5 um, opposite orientations) took
+the removed capacitance.
+
+Bank feed resistors loading the tank
+------------------------------------
+
+The 10 kohm rppd feeds of the bank's switch nodes gave the off unit a Q of
+5 to 6 and put 3.6 kohm across the tank in band 0 (tank bench). They were
+lengthened to about 16 kohm, which still settles in about 5 ns.
+
+Kit varactor model at high temperature (open)
+---------------------------------------------
+
+Every fast-corner run of a whole-IP bench stops at the first time point with
+"timestep too small" on the varactor's well diode. The kit's sg13_hv_svaricap
+well-to-substrate diode (dsubw, vj = 0.1 V) gives a NaN capacitance from about
+55 C up with the well at 0.6 V (an .ac of one unit at ff, 27 to 110 C). The
+fast corner is at 110 C, so no circuit change of ours can reach it while the
+varactor is the kit's svaricap. The fast-corner rows are listed in
+signoff/pending with this reason.

@@ -1,0 +1,164 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
+
+STEP = 2e-12
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = numpy.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def tank_wave(frequency, amplitude, end, rise_ns=None, chirp=0.0, enable=10e-9):
+    """Differential tank voltage that grows after enable with a known time constant."""
+    time = numpy.arange(0, end, STEP)
+    after = numpy.clip(time - enable, 0, None)
+    envelope = numpy.where(time > enable, 1.0, 0.0)
+    if rise_ns:
+        envelope = envelope * (1 - numpy.exp(-after / (rise_ns * 1e-9)))
+    # frequency settles from (1 + chirp) f to f with a 10 ns time constant
+    phase = 2 * math.pi * frequency * (after + chirp * 10e-9 * (1 - numpy.exp(-after / 10e-9)))
+    vdiff = amplitude * envelope * numpy.sin(phase) + 1e-6
+    return time, 0.5 + vdiff / 2, 0.5 - vdiff / 2
+
+
+def test_known_sine_frequency_and_amplitude(tmp_path):
+    time, tp, tn = tank_wave(2.4e9, 0.7, 60e-9)
+    write(tmp_path / "t.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+    figures, _ = measure.tank(tmp_path / "t.dat", 10e-9)
+    assert figures["f_ghz"] == pytest.approx(2.4, rel=1e-5)
+    assert figures["amp_vpk"] == pytest.approx(0.7, rel=2e-3)
+
+
+def test_half_frequency_is_not_mistaken(tmp_path):
+    time, tp, tn = tank_wave(1.2e9, 0.7, 60e-9)
+    write(tmp_path / "t.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+    figures, _ = measure.tank(tmp_path / "t.dat", 10e-9)
+    assert figures["f_ghz"] == pytest.approx(1.2, rel=1e-5)
+
+
+def test_amplitude_settle_time_matches_envelope(tmp_path):
+    # 1 - exp(-t/tau) reaches 90% at tau ln 10; the last cycle outside ends up to one period later
+    tau_ns = 10.0
+    time, tp, tn = tank_wave(2.4e9, 0.7, 150e-9, rise_ns=tau_ns)
+    write(tmp_path / "t.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+    figures, _ = measure.tank(tmp_path / "t.dat", 10e-9)
+    expected = tau_ns * math.log(10)
+    assert expected - 0.5 < figures["amp_settle_ns"] < expected + 1 / 2.4 + 0.5
+
+
+def test_frequency_settle_time_follows_chirp(tmp_path):
+    # 2% high at enable, decaying with 10 ns: within 0.5% after about 10 ns ln 4
+    time, tp, tn = tank_wave(2.4e9, 0.7, 150e-9, chirp=0.02)
+    write(tmp_path / "t.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+    figures, _ = measure.tank(tmp_path / "t.dat", 10e-9)
+    assert 10 * math.log(4) - 1.0 < figures["freq_settle_ns"] < 10 * math.log(4) + 1.5
+
+
+def test_unsettled_end_gets_the_whole_run(tmp_path):
+    time, tp, tn = tank_wave(2.4e9, 0.7, 60e-9, rise_ns=30.0)
+    write(tmp_path / "t.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+    figures, _ = measure.tank(tmp_path / "t.dat", 10e-9)
+    assert figures["amp_settle_ns"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_no_oscillation_fails(tmp_path):
+    time = numpy.arange(0, 50e-9, STEP)
+    write(tmp_path / "t.dat", {"time": time, "v(xdut.tp)": 0.5 + 0 * time, "v(xdut.tn)": 0.5 + 0 * time})
+    with pytest.raises(measure.MeasureError, match="no oscillation"):
+        measure.tank(tmp_path / "t.dat", 10e-9)
+
+
+def test_duty_of_known_clock_and_its_complement():
+    time = numpy.arange(0, 40e-9, 1e-12)
+    period = 1 / 2.5e9
+    clock = numpy.where((time % period) < 0.4 * period, 1.2, 0.0)
+    _, _, duty = measure.duty_cycles(time, clock, 0.6)
+    assert numpy.mean(duty) == pytest.approx(0.4, abs=0.005)
+    _, _, duty = measure.duty_cycles(time, 1.2 - clock, 0.6)
+    assert numpy.mean(duty) == pytest.approx(0.6, abs=0.005)
+
+
+def clock_file(path, duty_p, duty_n, swing, period=1 / 2.4e9, end=60e-9, enable=10e-9, late_ns=0.0):
+    time = numpy.arange(0, end, 1e-12)
+    phase = (time % period) / period
+    on = time > enable + late_ns * 1e-9
+    outp = numpy.where(on & (phase < duty_p), swing, 0.0)
+    outn = numpy.where(on & (((phase + 0.5) % 1) < duty_n), swing, 0.0)
+    write(path, {"time": time, "v(outp)": outp, "v(outn)": outn})
+
+
+@pytest.mark.parametrize("low, high", [(0.475, 0.51), (0.51, 0.475)])
+def test_clock_reports_the_duty_furthest_from_half_in_either_order(tmp_path, capsys, low, high):
+    for point in ("b3_mid", "b0_max", "b7_min"):
+        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2)
+    clock_file(tmp_path / "clock_b0_max.dat", low, high, 1.2)
+    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["duty_pct"]) == pytest.approx(47.5, abs=0.2)
+    assert float(printed["swing_pct"]) == pytest.approx(100.0, abs=0.1)
+
+
+def test_clock_swing_and_settle(tmp_path, capsys):
+    for point in ("b3_mid", "b0_max", "b7_min"):
+        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2)
+    clock_file(tmp_path / "clock_b7_min.dat", 0.5, 0.5, 1.0, late_ns=20.0)
+    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["swing_pct"]) == pytest.approx(100 / 1.2, abs=0.1)
+    # 83% swing never meets the 90% bar, so the clock has not settled by the end of the run
+    assert float(printed["settle_ns"]) == pytest.approx(50.0, abs=0.01)
+
+
+def test_clock_late_start_settle(tmp_path, capsys):
+    for point in ("b3_mid", "b0_max", "b7_min"):
+        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2, end=80e-9)
+    clock_file(tmp_path / "clock_b0_max.dat", 0.5, 0.5, 1.2, end=80e-9, late_ns=20.0)
+    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert 20.0 <= float(printed["settle_ns"]) < 21.0
+
+
+@pytest.mark.parametrize("ranges", [[(2.1e9, 2.3e9), (2.35e9, 2.7e9)], [(2.35e9, 2.7e9), (2.3e9, 2.1e9)]])
+def test_uncovered_gap_in_either_order(ranges):
+    assert measure.uncovered(ranges, 2.2e9, 2.6e9) == pytest.approx(50e6)
+
+
+def test_overlapping_bands_leave_nothing_uncovered():
+    assert measure.uncovered([(2.1e9, 2.45e9), (2.4e9, 2.7e9)], 2.2e9, 2.6e9) == pytest.approx(0.0)
+    assert measure.uncovered([(2.25e9, 2.7e9)], 2.2e9, 2.6e9) == pytest.approx(50e6)
+
+
+def test_garbled_number_fails(tmp_path):
+    (tmp_path / "g.dat").write_text("time v(xdut.tp)\n0 0.5\n1e-12 0.5x\n2e-12 0.5\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_wrdata(tmp_path / "g.dat")
+
+
+def test_truncated_row_fails(tmp_path):
+    (tmp_path / "g.dat").write_text("time v(xdut.tp)\n0 0.5\n1e-12 0.5\n2e-12\n")
+    with pytest.raises(measure.MeasureError, match="fields"):
+        measure.read_wrdata(tmp_path / "g.dat")
+
+
+def test_missing_file_and_column_fail(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_wrdata(tmp_path / "absent.dat")
+    (tmp_path / "g.dat").write_text("time v(a)\n0 0.5\n1e-12 0.5\n2e-12 0.5\n")
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.column(measure.read_wrdata(tmp_path / "g.dat"), "v(xdut.tp)")
+
+
+def test_command_line_fails_on_missing_run(tmp_path, capsys):
+    assert measure.main(["startup", "--folder", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err
