@@ -6,13 +6,13 @@ Oravo output clock from enable, band 3 at mid tuning and both ends of the range
 .csparam ibiasv={ibias}
 .include benches/fixture.spice
 
-.save v(outp) v(outn) i(vsup)
+.save v(outp) v(outn) v(xdut.tp) v(xdut.tn) i(vsup)
 .tran 4p 200n 0 4p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata clock_b3_mid.dat v(outp) v(outn)
+wrdata clock_b3_mid.dat v(outp) v(outn) v(xdut.tp) v(xdut.tn)
 * supply current over the last 40 ns, less the bench's bias current
 meas tran isup avg i(vsup) from=160n to=200n
 let idd_ma = (-isup - ibiasv)*1e3

@@ -233,6 +233,9 @@ def run_push(folder, enable, vdd_low, vdd_high):
 
 
 def run_clock(folder, points, enable, vdd):
+    figures, _ = tank(folder / f"clock_{points[0]}.dat", enable)
+    emit("f_ghz", figures["f_ghz"])
+    emit("amp_vpk", figures["amp_vpk"])
     worst = {"swing_pct": math.inf, "settle_ns": 0.0, "duty_low": math.inf, "duty_high": -math.inf}
     for point in points:
         path = folder / f"clock_{point}.dat"

@@ -95,7 +95,8 @@ def clock_file(path, duty_p, duty_n, swing, period=1 / 2.4e9, end=60e-9, enable=
     on = time > enable + late_ns * 1e-9
     outp = numpy.where(on & (phase < duty_p), swing, 0.0)
     outn = numpy.where(on & (((phase + 0.5) % 1) < duty_n), swing, 0.0)
-    write(path, {"time": time, "v(outp)": outp, "v(outn)": outn})
+    vdiff = 0.7 * numpy.sin(2 * math.pi * time / period)
+    write(path, {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xdut.tp)": 0.5 + vdiff / 2, "v(xdut.tn)": 0.5 - vdiff / 2})
 
 
 @pytest.mark.parametrize("low, high", [(0.475, 0.51), (0.51, 0.475)])
