@@ -5,7 +5,7 @@ CELLS := core bias buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists coil check-coil clock test signoff clean
+.PHONY: all netlists coil check-coil clock blocks test clean
 
 all: clock
 
@@ -28,9 +28,17 @@ check-coil:
 clock: netlists
 	signoff sim signoff/oravo.toml clock --corner tt
 
+# block benches for the design review, not run by signoff run because no row reads them
+blocks: netlists
+	for bench in bias cv tank; do for corner in tt slow fast_50c; do \
+	  signoff sim signoff/oravo.toml $$bench --corner $$corner --out build/blocks/$$bench.$$corner || exit 1; \
+	done; done
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: netlists check-coil
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/oravo.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ Oravo varactor C-V, one core unit, small and large signal
 
 * One sg13_hv_svaricap unit as placed in the core (gates on tp and tn, well on
 * vtune), driven differentially around the tank common mode through 1 ohm a side.
-* The array is 21 such units, so its figures are 21 times the unit's.
+* The array is 10 such units, so its figures are 10 times the unit's.
 
 .param fosc = 2.4e9
 .param vcm = 0.5
@@ -33,7 +33,7 @@ let period = 1/f
 let tstep = period/200
 let tstart = 3*period
 let tstop = 7*period
-let units = 21
+let units = 10
 
 * Runs 0 to 4 are the C-V at the nominal drive. Runs 5 to 12 take the ends of
 * vtune at the edges of the operating window: common mode 0.45 and 0.6 V,

@@ -25,7 +25,4 @@ xdut vdd 0 ibias en band0 band1 band2 vtune outp outn oravo
 cp outp 0 {cload}
 cn outn 0 {cload}
 
-* quiescent point with en low, as a hint; the ss corner's operating point can fail without it
-.nodeset v(xdut.tp)=0.1 v(xdut.tn)=0.1 v(xdut.ptail)=0.3
-
 .options method=gear reltol=1e-4

@@ -46,8 +46,8 @@ iport tn tp dc 0 ac 1
 xca p a cap_cmim w=14u l=14u m=1
 xcb n b cap_cmim w=14u l=14u m=1
 xms a gate b vss sg13_lv_nmos w=60u l=0.13u ng=30 m=1
-xra a bias vss rppd w=0.5u l=20u m=1 b=0
-xrb b bias vss rppd w=0.5u l=20u m=1 b=0
+xra a bias vss rppd w=0.5u l=30u m=1 b=0
+xrb b bias vss rppd w=0.5u l=30u m=1 b=0
 .ends
 
 bcm cm 0 v = (v(tp) + v(tn))/2
@@ -169,8 +169,8 @@ let rp_on7 = 1e-3/(7*yunit[0])
 echo "rp_bank_off7_kohm = $&rp_off7"
 echo "rp_bank_on7_kohm = $&rp_on7"
 
-* Pairs with their coupling capacitors: band 0 less the varactor array and
-* seven units off, at each vtune
+* Pairs, coupling capacitors and the fixed CT pair: band 0 less the varactor
+* array and seven units off, at each vtune
 let j = 0
 foreach tag v0p2 v0p6 v1p0
   let cpairs = (bcore[8*j]/w - units*cvar[j] - 7*coff*1e-15)*1e12

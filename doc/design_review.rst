@@ -71,7 +71,9 @@ corner named, in the run named in the README's results table unless stated.
    * - DR8
      - A minimum-length tail loses current to DIBL.
      - minor
-     - The tail is 1 um long, in moderate to weak inversion.
+     - The tail is 0.5 um long, in moderate to weak inversion. At 1 um its
+       gate area made the mirror pole too slow, and the tail stayed in triode
+       for about 100 ns after start-up (doc/failures.rst).
      - bias bench prints the tail current against the mirror ratio and its
        change between vdd_min and vdd_max.
    * - DR9
@@ -91,9 +93,10 @@ corner named, in the run named in the README's results table unless stated.
        above the high tank node, so the tail loses saturation at the slow
        corner.
      - serious
-     - The case held. The first cut left the tail 0.07 V at tt. vbp was
-       lowered to 0.2 V and both pairs widened to 80 um, which gives 0.22 V at
-       tt. The slow corner still misses (listed in signoff/pending).
+     - The case held. The first cut left the tail 0.07 V at tt. Both pairs
+       were widened to 80 um, the mirror units shortened to 0.5 um so the
+       tail settles faster after enable, vbp lowered to about 0.16 V at slow,
+       and ptail decoupled. The tail now keeps at least 0.16 V at slow.
      - own row tail_headroom (startup.tail_vsd_min_v at least 0.15 V in
        bands 0 and 7, every corner).
    * - R2

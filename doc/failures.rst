@@ -14,8 +14,24 @@ and 7). The PMOS that drives the high tank node must have ptail above that
 node, so ptail rides at the tank's common mode plus half the differential
 amplitude plus the PMOS drop, and vbp lifts the whole stack. We lowered vbp to
 0.2 V and widened both pairs to 80 um, which lowers the PMOS drop and the
-common mode. The tail now keeps 0.22 to 0.24 V at tt. At the slow corner it
-keeps 0.10 to 0.12 V, which still misses the 0.15 V row (listed).
+common mode. The tail then kept 0.22 to 0.24 V at tt, but only 0.10 to 0.12 V
+at the slow corner, against the 0.15 V row.
+
+Most of that slow-corner shortfall was start-up settling, not the steady
+state. When the oscillation builds, tdrain falls by about 0.15 V and the
+tail's Cgd pulls pgate down. With 1 um units the mirror pole (1/gm of MREF
+against CF and about 80 pF of tail gate) took about 100 ns to recover, so the
+tail carried extra current and sat in triode well after the amplitude had
+settled. The step on ptail at enable also lifted vbp to about 0.4 V, and the
+unit mirror into RV needed a similar time to bring it back. In band 7 the
+least VSD rose from 0.10 V at 100 ns to 0.16 V at 450 ns.
+
+We cut the mirror units to 20u/0.5u, which keeps the ratios and reduces the
+gate area to a quarter. MV now drives four units into a 2 um wide RV, so vbp
+has a quarter of the source impedance. RV was shortened to 19 um, which puts
+vbp near 0.16 V at the slow corner, and a 30 um cap_cmim (CP) decouples ptail
+to vss. The tail now keeps 0.163 to 0.167 V at the slow corner and 0.28 V at
+tt, with band 7 at 0.69 V peak at both corners (startup bench).
 
 PMOS pair in triode with vbp too low
 ------------------------------------
@@ -47,6 +63,16 @@ Bank feed resistors loading the tank
 The 10 kohm rppd feeds of the bank's switch nodes gave the off unit a Q of
 5 to 6 and put 3.6 kohm across the tank in band 0 (tank bench). They were
 lengthened to about 16 kohm, which still settles in about 5 ns.
+
+Tail gate filter corner
+-----------------------
+
+With 1 um mirror units the tail gate low-pass sat near 2.9 MHz, because the
+tail had about 61 pF of gate and 1/gm of the reference (about 600 ohm) set most
+of the pole. The 0.5 um units cut the gate to a quarter and moved the corner
+to 7 MHz. RF was then lengthened to about 470 ohm, which puts it at 5.0 MHz at
+tt and 4.9 MHz at slow (an .ac of the bias cell alone, from ibias to the tail
+gate).
 
 Kit varactor model at high temperature (open)
 ---------------------------------------------

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Tail bias} -300 -320 0 0 0.5 0.5 {}
-T {Every mirror device is a whole number of 40u/1u units of four 10 um fingers.
+T {Every mirror device is a whole number of 20u/0.5u units of four 5 um fingers.
 Segment weights are the m of MT0 to MT3.} -300 -270 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -300 -170 0 0 {name=p2 lab=en}
@@ -17,47 +17,50 @@ C {opin.sym} -200 -170 0 0 {name=p7 lab=vbp}
 C {iopin.sym} -200 -140 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -200 -110 0 0 {name=p9 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MREF l=1u w=280u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MREF l=0.5u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {7 units, so each unit is ibias/7 and band0 can be 8 units} 40 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RF w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RF w=2e-6 l=3.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l5 lab=ibias}
 C {lab_pin.sym} 200 30 0 1 {name=l6 lab=pgate}
-T {kept short because 1/gm of the reference
-(about 600 ohm) already sets the pole near 3 MHz} 220 40 0 0 0.2 0.2 {}
+T {about 470 ohm, with 1/gm of the reference (about 600 ohm)
+against CF and the tail gates puts the pole at 5 MHz} 220 40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CF model=cap_cmim w=60e-6 l=60e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l7 lab=pgate}
 C {lab_pin.sym} 400 30 0 1 {name=l8 lab=vdd}
 T {to vdd, so VSG holds when the supply steps} 420 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MT0 l=1u w=320u ng=32 m=21 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MT0 l=0.5u w=160u ng=32 m=21 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=pgate}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=tdrain}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
 T {168 units for 24 x ibias. Wide for moderate inversion
-at 0.15 V, and 1 um long against DIBL} 640 40 0 0 0.2 0.2 {}
+at 0.15 V. Units are 0.5 um long to keep the gate area small.
+With 1 um units the mirror pole recovers from the kick
+through the tail's Cgd at start-up over about 100 ns,
+and the tail stays in triode for that long} 640 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MT1 l=1u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MT1 l=0.5u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=pgate}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=seg0}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vdd}
 T {8 units, 0.114 mA} 940 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MT2 l=1u w=320u ng=32 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MT2 l=0.5u w=160u ng=32 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=pgate}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=seg1}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
 T {16 units, 0.229 mA} 1240 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MT3 l=1u w=320u ng=32 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MT3 l=0.5u w=160u ng=32 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=pgate}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=seg2}
@@ -140,20 +143,29 @@ C {lab_pin.sym} 1520 580 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1520 550 0 1 {name=l72 lab=vss}
 T {minimum, static load only} 1540 590 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MV l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MV l=0.5u w=20u ng=4 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=l74 lab=pgate}
 C {lab_pin.sym} 1820 30 0 1 {name=l75 lab=vbp}
 C {lab_pin.sym} 1820 0 0 1 {name=l76 lab=vdd}
-T {one unit, ibias/7 into RV, gate after the filter} 1840 40 0 0 0.2 0.2 {}
+T {four units, 4 x ibias/7 into RV, gate after the filter.
+The lower source impedance lets vbp recover faster
+from the step it takes when ptail rises at enable} 1840 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=RV w=0.5e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=RV w=2e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 170 0 1 {name=l77 lab=vbp}
 C {lab_pin.sym} 1800 230 0 1 {name=l78 lab=vss}
-T {length sets vbp (0.30 V at tt). Returned to vss
-so vbp does not follow vdd} 1820 240 0 0 0.2 0.2 {}
+T {length sets vbp (about 0.16 V at slow). Returned to vss
+so vbp does not follow vdd. A lower vbp moves ptail down
+and leaves the tail about 0.16 V at the slow corner} 1820 240 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=CV model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 170 0 1 {name=l79 lab=vbp}
 C {lab_pin.sym} 2000 230 0 1 {name=l80 lab=vss}
 T {keeps RF current from the pair's gate resistors off vbp} 2020 240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 2200 200 0 0 {name=CP model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 170 0 1 {name=l81 lab=ptail}
+C {lab_pin.sym} 2200 230 0 1 {name=l82 lab=vss}
+T {ptail decoupling, cuts the ripple at twice
+the oscillation frequency by a few mV} 2220 240 0 0 0.2 0.2 {}

@@ -65,8 +65,8 @@ C {lab_pin.sym} -490 100 0 0 {name=l25 lab=tn}
 C {lab_pin.sym} -410 100 0 1 {name=l26 lab=tp}
 C {lab_pin.sym} -450 70 0 1 {name=l27 lab=vtune}
 C {lab_pin.sym} -450 130 0 1 {name=l28 lab=vss}
-T {10 units give a large-signal span of about
-1.7 bank LSB, no more, to keep Kvco and pushing low.
+T {10 units give a large-signal span of 1.5 to 2
+bank LSBs, no more, to keep Kvco and pushing low.
 The kit symbol nets its top pin as the well
 and its bottom pin as the substrate.} -600 160 0 0 0.25 0.25 {}
 
