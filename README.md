@@ -33,7 +33,7 @@ The coil is not drawn. It is a five-element pi model (series L and R, feedback c
 
 ## Results
 
-All figures are from the transistor schematics (core, bias and buffer netlisted from xschem, with the coil model and the estimated wire loads), none from an extracted layout or the model. They come from one `signoff run signoff/oravo.toml` of this commit's sources, as `make test` runs it, and each row is the worst value over its runs at that corner. The fast corner of the specification (ff, 1.26 V, 110 C) cannot be simulated, because the kit's svaricap model gives a NaN capacitance above about 55 C and every run with the varactor stops at its first time point. The project therefore adds a stand-in corner, fast_50c (ff, 1.26 V, 50 C, bcs), and lists the fast-corner rows in `signoff/pending`. The sign-off verdict is SIGNOFF OPEN.
+All figures are from the transistor schematics (core, bias and buffer netlisted from xschem, with the coil model and the estimated wire loads), none from an extracted layout or the model. They come from the `signoff run signoff/oravo.toml` that `.ci/run` made on a clean clone of commit eb4ca8a, whose circuits and benches are the ones described here, and each row is the worst value over its runs at that corner. The fast corner of the specification (ff, 1.26 V, 110 C) cannot be simulated, because the kit's svaricap model gives a NaN capacitance above about 55 C and every run with the varactor stops at its first time point. The project therefore adds a stand-in corner, fast_50c (ff, 1.26 V, 50 C, bcs), and lists the fast-corner rows in `signoff/pending`. The sign-off verdict is SIGNOFF OPEN.
 
 | Row | Limit | tt | slow | fast (110 C) | fast_50c |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ All figures are from the transistor schematics (core, bias and buffer netlisted 
 | supply_current (mA) | at most 8, tt only | 3.13 | | | |
 | clock_typical (% of vdd) | at least 90, tt only | 104.0 | | | |
 | clock (% of vdd) | at least 90 | 104.0 | 106.3 | no value | 102.4 |
-| clock_settle (ns) | at most 200 | 11.5 | 28.1 | no value | 4.9 |
+| clock_settle (ns) | at most 200 | 11.5 | 27.8 | no value | 4.9 |
 | duty_mismatch (%) | 47 to 53, 16 samples at tt | 50.93 to 51.79 | | | |
 | buffer_stability (deg) | at least 60 | 76.1 | 76.2 | 77.8 | 77.2 |
 | tail_headroom (V), own row | at least 0.15 | 0.276 | 0.163 | no value | 0.396 |
@@ -55,7 +55,7 @@ All figures are from the transistor schematics (core, bias and buffer netlisted 
 
 At tt in band 3 with vtune at 0.6 V, the clock bench gives 2.367 GHz with a differential tank amplitude of 0.736 V peak, and the whole IP draws 3.13 mA. The output duty cycle stays within 50.9% to 51.8% over the 16 mismatch samples, which run all three clock points (band 3 at mid tuning, band 0 at vtune_max, band 7 at vtune_min).
 
-The whole sign-off run took 17 minutes on 8 cores (128 CPU minutes). The tune deck, 16 transients in series, is the longest single run at about 11.5 minutes a corner. One slow-corner transient of the whole IP (the startup bench, 250 ns, band 7) took 88 s while eight runs shared the cores, and about 80 s alone. The block benches behind the design review (bias, varactor C-V, tank capacitance) are run by `make blocks`, and their figures are in `doc/capacitance.rst`.
+That `.ci/run` took about 17 minutes on 8 cores, of which the sign-off run took 16.5 minutes (about 128 CPU minutes). The tune deck, 16 transients in series, is the longest single run at about 11.5 minutes a corner. One slow-corner transient of the whole IP (the startup bench, 250 ns, band 7) took 88 s while eight runs shared the cores, and about 80 s alone. The block benches behind the design review (bias, varactor C-V, tank capacitance) are run by `make blocks`, and their figures are in `doc/capacitance.rst`.
 
 In the slow corner the first operating point of every whole-IP transient is reached only by ngspice's transient fallback, which signoff notes. In a scratch run the same deck converged directly when the kit's OSDI libraries were loaded in the kit's own order (psp103 before mosvar), so the order in signoff's `.spiceinit` appears to be the cause. The fallback converged in every run and no figure depends on it.
 
