@@ -55,7 +55,7 @@ All figures are from the transistor schematics (core, bias and buffer netlisted 
 
 At tt in band 3 with vtune at 0.6 V, the clock bench gives 2.367 GHz with a differential tank amplitude of 0.736 V peak, and the whole IP draws 3.13 mA. The output duty cycle stays within 50.9% to 51.8% over the 16 mismatch samples, which run all three clock points (band 3 at mid tuning, band 0 at vtune_max, band 7 at vtune_min).
 
-That `.ci/run` took about 17 minutes on 8 cores, of which the sign-off run took 16.5 minutes (about 128 CPU minutes). The tune deck, 16 transients in series, is the longest single run at about 11.5 minutes a corner. One slow-corner transient of the whole IP (the startup bench, 250 ns, band 7) took 88 s while eight runs shared the cores, and about 80 s alone. The block benches behind the design review (bias, varactor C-V, tank capacitance) are run by `make blocks`, and their figures are in `doc/capacitance.rst`.
+That `.ci/run` took about 17 minutes on 8 cores, of which the sign-off run took 16.5 minutes (about 128 CPU minutes). The tune deck, 16 transients in series, is the longest single run at about 11 minutes a corner. One slow-corner transient of the whole IP (the startup bench, 250 ns, band 7) took 73 s in that run, with other runs sharing the cores. The block benches behind the design review (bias, varactor C-V, tank capacitance) are run by `make blocks`, and their figures are in `doc/capacitance.rst`.
 
 In the slow corner the first operating point of every whole-IP transient is reached only by ngspice's transient fallback, which signoff notes. In a scratch run the same deck converged directly when the kit's OSDI libraries were loaded in the kit's own order (psp103 before mosvar), so the order in signoff's `.spiceinit` appears to be the cause. The fallback converged in every run and no figure depends on it.
 
