@@ -1,6 +1,6 @@
 # Oravo
 
-Oravo is a 2.2 to 2.6 GHz LC voltage-controlled oscillator on IHP SG13G2, built as hard IP for the clock PLL of a processor. It shares a 1.2 V rail with switching logic, so the figure we watch most is supply pushing. A complementary cross-coupled pair drives a tank made of an off-chip-style coil model, an accumulation varactor array, a fixed MIM capacitor and a 3-bit switched MIM bank. Two AC-coupled self-biased buffers turn the tank voltage into a differential CMOS clock.
+Oravo is a 2.2 to 2.6 GHz LC voltage-controlled oscillator on IHP SG13G2, built as hard IP for the clock PLL of a processor. It shares a 1.2 V rail with switching logic, so the figure we watch most is supply pushing. A complementary cross-coupled pair drives a tank made of a lumped coil model, an accumulation varactor array, a fixed MIM capacitor and a 3-bit switched MIM bank. Two AC-coupled self-biased buffers turn the tank voltage into a differential CMOS clock.
 
 ```
  vdd ────┬───────────────────────────────┬───────────────┐
@@ -71,7 +71,7 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 
 `make test` runs the Python tests and then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what is missing and calls `make test`, then prints `signoff/pending`.
 
-Other targets: `make coil` rewrites `spice/coil.spice` from the coil model, `make check-coil` fails if the committed file differs, and `make blocks` runs the block benches (bias, varactor C-V, tank capacitance) at tt and slow.
+Other targets: `make coil` rewrites `spice/coil.spice` from the coil model, `make check-coil` fails if the committed file differs, and `make blocks` runs the block benches (bias, varactor C-V, tank capacitance) at tt, slow and fast_50c.
 
 ## Layout of the repository
 
