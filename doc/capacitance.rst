@@ -193,9 +193,9 @@ In oscillation the varactor takes its large-signal value. At vtune 1.0 V the
 cv bench gives the array about 0.007 pF more than small-signal, which lowers
 band 0 by about 0.2% (2.63 GHz at slow). At vtune 0.2 V it gives about
 0.006 pF less, so band 7 rises by about 0.1%. The transient tune bench is the
-judge of coverage. It measured 2.08 to 2.70 GHz at tt and 2.03 to 2.65 GHz at
-slow (schematic). Those runs were made before the last change of the bias
-cell, and the core has not changed since.
+judge of coverage. In the sign-off run of the README's results table it
+measured 2.082 to 2.707 GHz at tt, 2.025 to 2.656 GHz at slow and 2.139 to
+2.760 GHz at fast_50c (schematic).
 
 Varactor
 --------
