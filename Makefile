@@ -26,7 +26,7 @@ check-coil:
 
 # main job: the output clock at the typical corner
 clock: netlists
-	signoff sim signoff/oravo.toml clock --corner tt
+	signoff sim signoff/oravo.toml clock --corner tt --samples 0
 
 # block benches for the design review, not run by signoff run because no row reads them
 blocks: netlists

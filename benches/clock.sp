@@ -6,30 +6,44 @@ Oravo output clock from enable, band 3 at mid tuning and both ends of the range
 .csparam ibiasv={ibias}
 .include benches/fixture.spice
 
+* Mismatch probe, outside the IP. Its drawn width moves only when the kit's
+* mismatch models are loaded, so a sample runs the one clock point that bounds
+* the duty cycle (band 0 at vtune_max) and the nominal run runs all three.
+xmmprobe 0 0 0 0 sg13_lv_nmos w=1u l=1u
+
 .save v(outp) v(outn) v(xdut.tp) v(xdut.tn) i(vsup)
 .tran 4p 200n 0 4p
 .control
 set wr_singlescale
 set wr_vecnames
-run
-wrdata clock_b3_mid.dat v(outp) v(outn) v(xdut.tp) v(xdut.tn)
-* supply current over the last 40 ns, less the bench's bias current
-meas tran isup avg i(vsup) from=160n to=200n
-let idd_ma = (-isup - ibiasv)*1e3
-echo "idd_ma = $&idd_ma"
-destroy all
+let sample = abs(@n.xmmprobe.nsg13_lv_nmos[w] - 1e-6) > 1e-12
+if sample
+  alterparam band = 0
+  alterparam vt = $&vtmax
+  reset
+  run
+  wrdata clock_b0_max.dat v(outp) v(outn) v(xdut.tp) v(xdut.tn)
+else
+  run
+  wrdata clock_b3_mid.dat v(outp) v(outn) v(xdut.tp) v(xdut.tn)
+  * supply current over the last 40 ns, less the bench's bias current
+  meas tran isup avg i(vsup) from=160n to=200n
+  let idd_ma = (-isup - ibiasv)*1e3
+  echo "idd_ma = $&idd_ma"
+  destroy all
 
-* the fastest and slowest clocks
-alterparam band = 0
-alterparam vt = $&vtmax
-reset
-run
-wrdata clock_b0_max.dat v(outp) v(outn)
-destroy all
-alterparam band = 7
-alterparam vt = $&vtmin
-reset
-run
-wrdata clock_b7_min.dat v(outp) v(outn)
+  * the fastest and slowest clocks
+  alterparam band = 0
+  alterparam vt = $&vtmax
+  reset
+  run
+  wrdata clock_b0_max.dat v(outp) v(outn) v(xdut.tp) v(xdut.tn)
+  destroy all
+  alterparam band = 7
+  alterparam vt = $&vtmin
+  reset
+  run
+  wrdata clock_b7_min.dat v(outp) v(outn)
+end
 .endc
 .end

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy
+from scipy.optimize import curve_fit
 
 SETTLE_CYCLES = 40
 
@@ -199,6 +200,12 @@ def run_startup(folder, enable):
     emit("tail_vsd_min_v", settled_min(data, "tail_vsd", path, after))
 
 
+def run_core_tank(folder, enable):
+    figures, _ = tank(folder / "core_tank.dat", enable)
+    for name in ("amp_settle_ns", "f_ghz", "amp_vpk"):
+        emit(name, figures[name])
+
+
 def run_tune(folder, bands, enable, low=2.2e9, high=2.6e9):
     ranges, amplitudes, frequencies = [], [], []
     for band in bands:
@@ -218,18 +225,61 @@ def run_tune(folder, bands, enable, low=2.2e9, high=2.6e9):
     emit("amp_vpk", min(amplitudes))
 
 
-def run_push(folder, enable, vdd_low, vdd_high):
-    results = {}
+def settled_frequency(starts, frequency, begin):
+    """Final frequency from a fit of f + a exp(-t / tau) to the cycles after begin.
+
+    Returns the final value, the drift of the fitted curve over the window and the
+    time constant (0 for a flat run). A drift too slow to fit inside the window fails, because its final
+    value would be a guess."""
+    inside = starts >= begin
+    time, values = starts[inside], frequency[inside]
+    if len(values) < 3 * SETTLE_CYCLES:
+        raise MeasureError(f"only {len(values)} cycles after {begin * 1e9:.1f} ns, the fit needs {3 * SETTLE_CYCLES}")
+    span = time[-1] - time[0]
+    first, last = numpy.mean(values[:SETTLE_CYCLES]), numpy.mean(values[-SETTLE_CYCLES:])
+    spread = numpy.std(values[-SETTLE_CYCLES:])
+
+    # a flat run needs no fit
+    if abs(last - first) < max(3 * spread / math.sqrt(SETTLE_CYCLES), 1e-6 * abs(last)):
+        return float(last), float(last - first), 0.0
+
+    def curve(t, f_final, step, tau):
+        return f_final + step * numpy.exp(-(t - time[0]) / tau)
+
+    try:
+        (f_final, step, tau), _ = curve_fit(curve, time, values, p0=(last, first - last, span / 3), maxfev=2000)
+    except (RuntimeError, ValueError) as error:
+        raise MeasureError(f"the settling fit failed: {error}") from None
+    if not 0 < tau < span:
+        raise MeasureError(f"the frequency settles with {tau * 1e9:.1f} ns, longer than the {span * 1e9:.1f} ns window")
+    drift = curve(time[-1], f_final, step, tau) - curve(time[0], f_final, step, tau)
+    return float(f_final), float(drift), float(tau)
+
+
+def run_push(folder, enable, vdd_low, vdd_high, begin=40e-9):
+    finals = {}
     for end in ("low", "high"):
         path = folder / f"push_{end}.dat"
         figures, data = tank(path, enable)
-        results[end] = figures["f_ghz"] * 1e9
-        emit(f"f_{end}_ghz", figures["f_ghz"])
+        time = column(data, "time", path)
+        vdiff = column(data, "v(xdut.tp)", path) - column(data, "v(xdut.tn)", path)
+        starts, _, frequency, _ = cycles(time, vdiff)
+        f_final, drift, tau = settled_frequency(starts, frequency, enable + begin)
+        finals[end] = f_final
+        emit(f"f_{end}_ghz", f_final * 1e-9)
+        emit(f"drift_{end}_mhz", drift * 1e-6)
+        emit(f"tau_{end}_ns", tau * 1e9)
+        emit(f"left_{end}_mhz", (f_final - final(frequency)) * 1e-6)
         emit(f"amp_{end}_vpk", figures["amp_vpk"])
         vsd = column(data, "v(vdd)", path) - column(data, "v(xdut.xbias.tdrain)", path)
         data["tail_vsd"] = vsd
         emit(f"tail_vsd_{end}_v", settled_min(data, "tail_vsd", path, enable + 100e-9))
-    emit("kvdd_mhz_per_v", abs(results["high"] - results["low"]) / (vdd_high - vdd_low) * 1e-6)
+    emit("kvdd_mhz_per_v", abs(finals["high"] - finals["low"]) / (vdd_high - vdd_low) * 1e-6)
+
+
+def clock_points(seed):
+    """A mismatch sample runs only the point that bounds the duty cycle, as the deck does."""
+    return ("b0_max",) if seed.strip() else ("b3_mid", "b0_max", "b7_min")
 
 
 def run_clock(folder, points, enable, vdd):
@@ -263,7 +313,7 @@ def run_clock(folder, points, enable, vdd):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="measure", description=__doc__)
-    parser.add_argument("bench", choices=("startup", "tune", "push", "clock"))
+    parser.add_argument("bench", choices=("startup", "core_tank", "tune", "push", "clock"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--enable-ns", type=float, default=10.0)
     options = parser.parse_args(arguments)
@@ -272,12 +322,14 @@ def main(arguments=None):
     try:
         if options.bench == "startup":
             run_startup(folder, enable)
+        elif options.bench == "core_tank":
+            run_core_tank(folder, enable)
         elif options.bench == "tune":
             run_tune(folder, range(8), enable)
         elif options.bench == "push":
             run_push(folder, enable, float(environment("SIGNOFF_VDD_MIN")), float(environment("SIGNOFF_VDD_MAX")))
         else:
-            run_clock(folder, ("b3_mid", "b0_max", "b7_min"), enable, float(environment("SIGNOFF_VDD")))
+            run_clock(folder, clock_points(os.environ.get("SIGNOFF_SEED", "")), enable, float(environment("SIGNOFF_VDD")))
     except MeasureError as error:
         print(f"measure {options.bench}: {error}", file=sys.stderr)
         return 1

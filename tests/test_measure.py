@@ -19,15 +19,16 @@ def write(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def tank_wave(frequency, amplitude, end, rise_ns=None, chirp=0.0, enable=10e-9):
+def tank_wave(frequency, amplitude, end, rise_ns=None, chirp=0.0, enable=10e-9, chirp_tau_ns=10.0):
     """Differential tank voltage that grows after enable with a known time constant."""
     time = numpy.arange(0, end, STEP)
     after = numpy.clip(time - enable, 0, None)
     envelope = numpy.where(time > enable, 1.0, 0.0)
     if rise_ns:
         envelope = envelope * (1 - numpy.exp(-after / (rise_ns * 1e-9)))
-    # frequency settles from (1 + chirp) f to f with a 10 ns time constant
-    phase = 2 * math.pi * frequency * (after + chirp * 10e-9 * (1 - numpy.exp(-after / 10e-9)))
+    # frequency settles from (1 + chirp) f to f with time constant chirp_tau_ns
+    tau = chirp_tau_ns * 1e-9
+    phase = 2 * math.pi * frequency * (after + chirp * tau * (1 - numpy.exp(-after / tau)))
     vdiff = amplitude * envelope * numpy.sin(phase) + 1e-6
     return time, 0.5 + vdiff / 2, 0.5 - vdiff / 2
 
@@ -163,3 +164,68 @@ def test_missing_file_and_column_fail(tmp_path):
 def test_command_line_fails_on_missing_run(tmp_path, capsys):
     assert measure.main(["startup", "--folder", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_mismatch_sample_runs_only_the_duty_point(tmp_path, capsys, monkeypatch):
+    clock_file(tmp_path / "clock_b0_max.dat", 0.47, 0.5, 1.2)
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert measure.main(["clock", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert "duty_b3_mid_outp_pct" not in printed
+    assert float(printed["duty_pct"]) == pytest.approx(47.0, abs=0.2)
+    assert float(printed["f_ghz"]) == pytest.approx(2.4, rel=1e-3)
+
+
+def test_nominal_clock_run_needs_all_three_points(tmp_path, capsys, monkeypatch):
+    clock_file(tmp_path / "clock_b0_max.dat", 0.5, 0.5, 1.2)
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert measure.main(["clock", "--folder", str(tmp_path)]) == 1
+    assert "clock_b3_mid.dat" in capsys.readouterr().err
+
+
+def test_core_tank_amplitude(tmp_path, capsys):
+    time, tp, tn = tank_wave(2.3e9, 0.65, 160e-9, rise_ns=15)
+    write(tmp_path / "core_tank.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+    assert measure.main(["core_tank", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["amp_vpk"]) == pytest.approx(0.65, rel=0.01)
+    assert float(printed["f_ghz"]) == pytest.approx(2.3, rel=1e-3)
+
+
+def push_files(folder, drifts, finals, tau_ns=45.0, end=150e-9):
+    for name, drift, frequency in zip(("low", "high"), drifts, finals):
+        time, tp, tn = tank_wave(frequency, 0.7, end, chirp=drift / frequency, chirp_tau_ns=tau_ns)
+        vdd = numpy.full(time.size, 1.2)
+        write(folder / f"push_{name}.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn,
+                                           "v(vdd)": vdd, "v(xdut.xbias.tdrain)": vdd - 0.3})
+
+
+def figures_of(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_push_fits_a_slow_drift(tmp_path, capsys):
+    # both supplies still rising when the run ends, by different amounts; the
+    # last-window difference reads about 8% low, the fitted finals give 2 MHz
+    push_files(tmp_path, (-8e6, -11e6), (2.4e9, 2.402e9))
+    measure.run_push(tmp_path, 10e-9, 1.14, 1.26)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["kvdd_mhz_per_v"] == pytest.approx(2.0 / 0.12, rel=0.02)
+    assert figures["tau_low_ns"] == pytest.approx(45.0, rel=0.05)
+    assert figures["drift_high_mhz"] == pytest.approx(11.0 * (math.exp(-40 / 45) - math.exp(-140 / 45)), rel=0.05)
+    assert figures["left_low_mhz"] > 0.3
+
+
+def test_push_without_drift(tmp_path, capsys):
+    push_files(tmp_path, (0.0, 0.0), (2.4e9, 2.402e9))
+    measure.run_push(tmp_path, 10e-9, 1.14, 1.26)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["kvdd_mhz_per_v"] == pytest.approx(2.0 / 0.12, rel=0.01)
+
+
+def test_push_drift_slower_than_the_run_fails(tmp_path):
+    push_files(tmp_path, (-30e6, -30e6), (2.4e9, 2.402e9), tau_ns=2000.0)
+    with pytest.raises(measure.MeasureError, match="settles with|fit failed"):
+        measure.run_push(tmp_path, 10e-9, 1.14, 1.26)

@@ -1,0 +1,13 @@
+Oravo core tank amplitude, loaded by the coil, straps and buffers, tail fed by the bias block
+.param supply={vdd} vt={vtune_mid}
+.include benches/fixture.spice
+
+.save v(xdut.tp) v(xdut.tn)
+.tran 4p 160n 0 4p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata core_tank.dat v(xdut.tp) v(xdut.tn)
+.endc
+.end
