@@ -74,6 +74,23 @@ to 7 MHz. RF was then lengthened to about 470 ohm, which puts it at 5.0 MHz at
 tt and 4.9 MHz at slow (an .ac of the bias cell alone, from ibias to the tail
 gate).
 
+Duty cycle offset in the output buffer
+--------------------------------------
+
+With the output stage at 4.4u PMOS against 2u NMOS, the clock bench gave a
+duty cycle of 51.1% in band 3, 50.9% in band 0 and 51.2% in band 7 at tt, on
+both outputs alike, so the coil's unequal shunt capacitances were not the
+cause. The same buffer driven by a pure sine gave 49.9%. The tank node is not
+a sine: the NMOS pair flattens its low side, and in band 3 at tt it sits
+above its own mean for 54% of a cycle. The AC-coupled first stage biases
+itself at that mean, so its output is low for more than half a cycle. Driving
+the buffer alone with the recorded tank waveform gave 51.1% at 4.4u, 50.6% at
+4u and 50.0% at 3.6u. At 3.6u the slow corner fell to 48.1%, so we took 4u,
+which lowers the second stage's trip point by about as much as the first
+stage is off. The clock bench now gives 50.1 to 50.7% at tt, 49.2 to 49.5% at
+slow and 50.6 to 51.0% at fast_50c over its three points (``signoff sim
+signoff/oravo.toml clock --corner CORNER --samples 0``, schematic).
+
 Kit varactor model at high temperature (open)
 ---------------------------------------------
 

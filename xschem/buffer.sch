@@ -52,13 +52,13 @@ C {lab_pin.sym} 320 -200 0 1 {name=l20 lab=vdd}
 T {power-down pull-up, small to keep
 x1 light} 360 -240 0 0 0.2 0.2 {}
 T {output stage} 560 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M5 l=0.13u w=4.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l21 lab=x1}
 C {lab_pin.sym} 620 -30 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 620 30 0 1 {name=l23 lab=out}
 C {lab_pin.sym} 620 0 0 1 {name=l24 lab=vdd}
-T {4.4u against M6 centres the duty
-at both the slow and the fast corner} 660 -40 0 0 0.2 0.2 {}
+T {4u against M6 sets the trip point below mid-supply,
+because the tank node sits above its mean for more than half a cycle} 660 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l25 lab=x1}
 C {lab_pin.sym} 620 170 0 1 {name=l26 lab=out}
