@@ -1,11 +1,12 @@
 # Oravo build and checks
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := core bias buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists coil check-coil clock blocks test clean
+.PHONY: all netlists layout coil check-coil clock blocks hot110 rules test clean
 
 all: clock
 
@@ -18,6 +19,27 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@! grep -q '#net' $@ || { echo "$@ has unnamed nets"; exit 1; }
 
+# Magic draws the core between two KLayout steps: the varactor PCell before, EXTBlock after
+build/gds/core.gds: layout/core.tcl layout/kit.py
+	@mkdir -p build/layout build/gds
+	klayout -b -r layout/kit.py -rd step=cells -rd output=build/layout/kit_cells.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q "core.tcl finished" build/layout/magic.log || { echo "Magic stopped early, see build/layout/magic.log"; exit 1; }
+	@! grep -n "Error\|can't\|invalid command" build/layout/magic.log
+	klayout -b -r layout/kit.py -rd step=finish -rd source=build/layout/core_magic.gds -rd output=$@
+
+build/extracted/core_own.spice: build/gds/core.gds build/xschem/core.spice layout/extract.py
+	$(PYTHON) layout/extract.py
+
+layout: build/gds/core.gds build/extracted/core_own.spice
+
+doc/core_layout.png: build/gds/core.gds layout/plot.py
+	$(PYTHON) layout/plot.py
+
+# LU.b and wide-metal spacing of the core
+rules: build/gds/core.gds
+	$(PYTHON) layout/rules.py $< --cell core
+
 coil:
 	$(PYTHON) -m coil write spice/coil.spice
 
@@ -25,18 +47,22 @@ check-coil:
 	$(PYTHON) -m coil check spice/coil.spice
 
 # main job: the output clock at the typical corner
-clock: netlists
+clock: netlists layout
 	signoff sim signoff/oravo.toml clock --corner tt --samples 0
 
 # block benches for the design review, not run by signoff run because no row reads them
-blocks: netlists
+blocks: netlists layout
 	for bench in bias cv tank; do for corner in tt slow fast_50c; do \
 	  signoff sim signoff/oravo.toml $$bench --corner $$corner --out build/blocks/$$bench.$$corner || exit 1; \
 	done; done
 
+# 110 C estimate on a copy with the varactor well diode bypassed, outside CI
+hot110: netlists
+	bash benches/hot110.sh
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists check-coil
+test: netlists check-coil layout rules
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

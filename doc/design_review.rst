@@ -5,7 +5,10 @@ The plan was reviewed by reading, before any circuit was drawn, against the
 specification and its locked limits. Nothing was simulated in the review, so
 each finding below names the bench or run that now covers it. A second set of
 cases (R1 to R3) came from a later reading of the plan and was checked against
-the first-cut schematic. Figures quoted here are from the schematic, at the
+the first-cut schematic. A third set (L1 to L8) came from a reading of the
+first cut's netlists and waveforms and of the plan's layout, hot corner and
+simulation time sections, and is repaired in the drawn-core release. L9
+belongs to the datasheet. Figures quoted here are from the schematic, at the
 corner named, in the run named in the README's results table unless stated.
 
 .. list-table::
@@ -115,3 +118,73 @@ corner named, in the run named in the README's results table unless stated.
        band 7 at vtune_min, and prints the worst swing, settle time and duty
        cycle. Its mismatch samples run all three points.
      - rows clock, clock_typical, clock_settle and duty_mismatch.
+   * - L1
+     - Pushing was measured while the frequency still drifted: at tt in band
+       0 it rose by 1.3 and 1.6 MHz between 100 and 150 ns, against a
+       difference of 1.9 MHz between the supplies.
+     - serious
+     - The push bench fits f_final + a exp(-(t - t0)/tau) to every cycle from
+       40 ns after enable, compares the two fitted final values, and prints
+       the drift, tau and the distance of the last 40 cycles from the final
+       value beside each. At tt in band 0 the fit gives 14.84 MHz/V with
+       drifts of 5.6 and 7.4 MHz over the window (tau 44 and 41 ns), where
+       the last-window method gave 15.54 MHz/V.
+     - row pushing (push.drift_*_mhz and push.tau_*_ns printed per supply);
+       tests/test_measure.py drives the fit with a signal of known answer
+       and a slow drift, a flat signal, and a drift slower than the run,
+       which must fail.
+   * - L2
+     - The fast corner at 110 C was never simulated, because of the kit's
+       svaricap well diode.
+     - serious
+     - The fast rows stay in signoff/pending with the kit's reason and
+       fast_50c stands in. ``make hot110`` runs every bench once at the fast
+       corner on a copy whose varactor substrate pins are tied to their
+       wells, and doc/crossings.rst records the figures as a 110 C estimate.
+     - make hot110, doc/crossings.rst
+   * - L3
+     - Strap resistance and capacitance inside the core could use up the
+       amplitude margin in band 7.
+     - serious
+     - LAYOUT_L3
+     - layout/extract.py prints each strap's resistance and the capacitance
+       added per tank node; rows amplitude and core_amplitude on the
+       extracted core.
+   * - L4
+     - A capacitance-only extraction cannot see the DC drop on ptail and vss,
+       where tail_headroom has 13 mV of margin at slow.
+     - serious
+     - LAYOUT_L4
+     - row tail_headroom on the extracted core; layout/extract.py prints the
+       path resistance and the cuts per via level.
+   * - L5
+     - A ring of ties alone leaves the bank switches on the axis more than
+       20 um from a tie (LU.b).
+     - serious
+     - LAYOUT_L5
+     - drc on the core; ``make rules`` (layout/rules.py, LU.b and wide-metal
+       spacing) on the core, with its own cases in tests/test_rules.py.
+   * - L6
+     - CI time is the CPU total over 8 cores, so the budget is 220 CPU
+       minutes, with the faults and the extraction's slowdown counted.
+     - serious
+     - The mismatch samples run only band 0 at vtune_max, the one clock
+       point that bounds the duty cycle (the deck runs it alone when the
+       probe device shows a mismatch draw). The planted circuit fault aims
+       at tail_headroom, which the short startup bench prints. CI_TIME
+     - CI time and bench times in the README.
+   * - L7
+     - A core bench without its next stages could pass core_amplitude while
+       the whole IP fails.
+     - minor
+     - The core_tank bench loads the core with the coil model, the straps
+       outside the core and both buffers, and feeds its tail from the bias
+       block at ibias.
+     - row core_amplitude (signoff/oravo_core.toml), bands 0 and 7.
+   * - L8
+     - ``make`` ran the clock bench with its 16 mismatch samples, over 6
+       minutes, to print one frequency and current.
+     - minor
+     - ``make`` runs the clock bench at tt with ``--samples 0``. It took
+       2 min 45 s on one core (the bench's three points in series).
+     - README's first command.

@@ -71,10 +71,10 @@ The kit symbol nets its top pin as the well
 and its bottom pin as the substrate.} -600 160 0 0 0.25 0.25 {}
 
 T {Fixed tank capacitor} -600 300 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} -500 400 0 0 {name=CT1 model=cap_cmim w=15.5u l=15.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -500 400 0 0 {name=CT1 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} -500 370 0 1 {name=l89 lab=tp}
 C {lab_pin.sym} -500 430 0 1 {name=l90 lab=tn}
-C {sg13g2_pr/cap_cmim.sym} -400 400 0 0 {name=CT2 model=cap_cmim w=15.5u l=15.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 400 0 0 {name=CT2 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} -400 370 0 1 {name=l91 lab=tn}
 C {lab_pin.sym} -400 430 0 1 {name=l92 lab=tp}
 T {high-Q part of the smallest capacitance,
