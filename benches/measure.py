@@ -228,9 +228,11 @@ def run_tune(folder, bands, enable, low=2.2e9, high=2.6e9):
 def settled_frequency(starts, frequency, begin):
     """Final frequency from a fit of f + a exp(-t / tau) to the cycles after begin.
 
-    Returns the final value, the drift of the fitted curve over the window and the
-    time constant (0 for a flat run). A drift too slow to fit inside the window fails, because its final
-    value would be a guess."""
+    Returns the final value, the drift over the window, the time constant (0 when
+    not fitted) and whether the fit was used. When one exponential does not
+    settle inside the window (at slow in the low bands the frequency overshoots
+    and then creeps back), the final value is the mean of the last cycles and the
+    drift is the change between the first and last cycles of the window."""
     inside = starts >= begin
     time, values = starts[inside], frequency[inside]
     if len(values) < 3 * SETTLE_CYCLES:
@@ -241,19 +243,21 @@ def settled_frequency(starts, frequency, begin):
 
     # a flat run needs no fit
     if abs(last - first) < max(3 * spread / math.sqrt(SETTLE_CYCLES), 1e-6 * abs(last)):
-        return float(last), float(last - first), 0.0
+        return float(last), float(last - first), 0.0, False
 
     def curve(t, f_final, step, tau):
         return f_final + step * numpy.exp(-(t - time[0]) / tau)
 
     try:
         (f_final, step, tau), _ = curve_fit(curve, time, values, p0=(last, first - last, span / 3), maxfev=2000)
-    except (RuntimeError, ValueError) as error:
+    except RuntimeError:
+        tau = math.inf
+    except ValueError as error:
         raise MeasureError(f"the settling fit failed: {error}") from None
     if not 0 < tau < span:
-        raise MeasureError(f"the frequency settles with {tau * 1e9:.1f} ns, longer than the {span * 1e9:.1f} ns window")
+        return float(last), float(last - first), 0.0, False
     drift = curve(time[-1], f_final, step, tau) - curve(time[0], f_final, step, tau)
-    return float(f_final), float(drift), float(tau)
+    return float(f_final), float(drift), float(tau), True
 
 
 def run_push(folder, enable, vdd_low, vdd_high, begin=40e-9):
@@ -264,9 +268,10 @@ def run_push(folder, enable, vdd_low, vdd_high, begin=40e-9):
         time = column(data, "time", path)
         vdiff = column(data, "v(xdut.tp)", path) - column(data, "v(xdut.tn)", path)
         starts, _, frequency, _ = cycles(time, vdiff)
-        f_final, drift, tau = settled_frequency(starts, frequency, enable + begin)
+        f_final, drift, tau, fitted = settled_frequency(starts, frequency, enable + begin)
         finals[end] = f_final
         emit(f"f_{end}_ghz", f_final * 1e-9)
+        emit(f"fitted_{end}", int(fitted))
         emit(f"drift_{end}_mhz", drift * 1e-6)
         emit(f"tau_{end}_ns", tau * 1e9)
         emit(f"left_{end}_mhz", (f_final - final(frequency)) * 1e-6)

@@ -91,6 +91,29 @@ stage is off. The clock bench now gives 50.1 to 50.7% at tt, 49.2 to 49.5% at
 slow and 50.6 to 51.0% at fast_50c over its three points (``signoff sim
 signoff/oravo.toml clock --corner CORNER --samples 0``, schematic).
 
+Drawn core over its capacitance budget (open)
+---------------------------------------------
+
+The first drawn core added 131 fF to ground on tp and 127 fF on tn, against a
+budget of 100 fF, and 60 fF between the two. On the extracted core the
+range fell by about 6%. A scratch copy of the tune deck that runs only the
+range ends (band 0 at vtune_max, band 7 at vtune_min) gave 2.493 GHz at slow and 2.079 GHz at fast_50c, against 2.656 and
+2.139 GHz on the schematic, so cover_high missed. In band 7 at tt the
+core_tank bench read 0.642 V against 0.704 V on the schematic, mostly
+because the coil's Q is lower at the lower frequency.
+
+Three changes to the layout were tried against the capacitance: an inner
+strap finger 2.6 um narrower (129.8 fF, with the strap at 0.045 ohm), the
+NMOS drain buses on Metal3 alone (130.8 fF) and rail straps cut to the width
+of their rails (132.0 fF). Removing the axis tie strips, only to measure
+them, gave 129.8 fF. The capacitance sits in the pairs, the varactor row and
+the straps that the 0.05 ohm budget keeps wide, so we used the fixed
+capacitors as the trim instead. With CT1 and CT2 at 13 um (15.5 um before)
+the same runs gave 2.651 GHz at slow and 2.153 GHz at fast_50c, which keeps
+about 2% of margin at each end. Wider bank and varactor feeds recovered
+0.003 V of the band 7 amplitude. The capacitance budget stays in
+signoff/pending.
+
 Kit varactor model at high temperature (open)
 ---------------------------------------------
 

@@ -213,6 +213,7 @@ def test_push_fits_a_slow_drift(tmp_path, capsys):
     measure.run_push(tmp_path, 10e-9, 1.14, 1.26)
     figures = figures_of(capsys.readouterr().out)
     assert figures["kvdd_mhz_per_v"] == pytest.approx(2.0 / 0.12, rel=0.02)
+    assert figures["fitted_low"] == 1 and figures["fitted_high"] == 1
     assert figures["tau_low_ns"] == pytest.approx(45.0, rel=0.05)
     assert figures["drift_high_mhz"] == pytest.approx(11.0 * (math.exp(-40 / 45) - math.exp(-140 / 45)), rel=0.05)
     assert figures["left_low_mhz"] > 0.3
@@ -225,7 +226,29 @@ def test_push_without_drift(tmp_path, capsys):
     assert figures["kvdd_mhz_per_v"] == pytest.approx(2.0 / 0.12, rel=0.01)
 
 
-def test_push_drift_slower_than_the_run_fails(tmp_path):
-    push_files(tmp_path, (-30e6, -30e6), (2.4e9, 2.402e9), tau_ns=2000.0)
-    with pytest.raises(measure.MeasureError, match="settles with|fit failed"):
-        measure.run_push(tmp_path, 10e-9, 1.14, 1.26)
+def ramp_files(folder, slopes, starts, end=150e-9, enable=10e-9):
+    """Frequencies that still ramp linearly when the run ends, as no exponential can fit."""
+    for name, slope, frequency in zip(("low", "high"), slopes, starts):
+        time = numpy.arange(0, end, STEP)
+        after = numpy.clip(time - enable, 0, None)
+        phase = 2 * math.pi * (frequency * after + slope * after**2 / 2)
+        vdiff = 0.7 * numpy.where(time > enable, 1.0, 0.0) * numpy.sin(phase) + 1e-6
+        vdd = numpy.full(time.size, 1.2)
+        write(folder / f"push_{name}.dat", {"time": time, "v(xdut.tp)": 0.5 + vdiff / 2, "v(xdut.tn)": 0.5 - vdiff / 2,
+                                           "v(vdd)": vdd, "v(xdut.xbias.tdrain)": vdd - 0.3})
+
+
+def test_push_ramp_falls_back_to_the_last_cycles(tmp_path, capsys):
+    # 2 MHz apart and both falling by 3 kHz/ns: the last-window difference is exact
+    # and the printed drift is the ramp over the fitted window
+    slope = -3e12
+    ramp_files(tmp_path, (slope, slope), (2.4e9, 2.402e9))
+    measure.run_push(tmp_path, 10e-9, 1.14, 1.26)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["fitted_low"] == 0 and figures["fitted_high"] == 0
+    assert figures["kvdd_mhz_per_v"] == pytest.approx(2.0 / 0.12, rel=0.01)
+    assert figures["tau_low_ns"] == 0
+    # first and last 40-cycle means lie about 100 ns - 17 ns apart
+    assert figures["drift_low_mhz"] == pytest.approx(-3e-3 * 83, rel=0.1)
+
+
