@@ -146,7 +146,15 @@ corner named, in the run named in the README's results table unless stated.
      - Strap resistance and capacitance inside the core could use up the
        amplitude margin in band 7.
      - serious
-     - LAYOUT_L3
+     - The straps run on TopMetal1 and TopMetal2 at 0.040 ohm (tp) and
+       0.042 ohm (tn) from the port to the far end, with the taps down to
+       each pair's drain bus (0.117 to 0.127 ohm) printed apart. Extraction
+       adds 131 fF to ground on tp, over the 100 fF budget (signoff/pending),
+       and 60 fF between tp and tn. CT1 and CT2 were cut from 15.5 to 13 um
+       to re-centre the range. On the extracted core the tune bench gives
+       0.664 V at tt, 0.660 V at slow and 0.645 V at fast_50c over every band
+       and tuning end, against 0.684, 0.678 and 0.666 V on the schematic
+       (signoff run of commit 98efc46).
      - layout/extract.py prints each strap's resistance and the capacitance
        added per tank node; rows amplitude and core_amplitude on the
        extracted core.
@@ -154,14 +162,21 @@ corner named, in the run named in the README's results table unless stated.
      - A capacitance-only extraction cannot see the DC drop on ptail and vss,
        where tail_headroom has 13 mV of margin at slow.
      - serious
-     - LAYOUT_L4
+     - The extracted netlist carries the ptail and vss paths from the pins
+       to the 44 source columns, 0.191 and 0.192 ohm, with at least 220 cuts
+       at every via level. tail_headroom on the extracted core is 0.165 V at
+       slow (0.163 V on the schematic) and 0.280 V at tt (signoff run of
+       commit 98efc46).
      - row tail_headroom on the extracted core; layout/extract.py prints the
        path resistance and the cuts per via level.
    * - L5
      - A ring of ties alone leaves the bank switches on the axis more than
        20 um from a tie (LU.b).
      - serious
-     - LAYOUT_L5
+     - A ptap strip runs along the axis on each side of the bank switches and
+       band drivers, as well as the ring. layout/rules.py finds every N+ area
+       of the core within 20 um of a tie (22 areas, 41 ties), and the kit's
+       DRC deck passes.
      - drc on the core; ``make rules`` (layout/rules.py, LU.b and wide-metal
        spacing) on the core, with its own cases in tests/test_rules.py.
    * - L6
