@@ -57,7 +57,7 @@ blocks: netlists layout
 	done; done
 
 # 110 C estimate on a copy with the varactor well diode bypassed, outside CI
-hot110: netlists
+hot110: netlists layout
 	bash benches/hot110.sh
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -114,6 +114,21 @@ about 2% of margin at each end. Wider bank and varactor feeds recovered
 0.003 V of the band 7 amplitude. The capacitance budget stays in
 signoff/pending.
 
+Band 7 amplitude at 110 C
+-------------------------
+
+The 110 C estimate on the drawn core (``make hot110``) gave 0.595 V in band 7
+at vtune_min, 5 mV under the amplitude row, and 0.581 V at ff, 1.14 V and
+110 C. The tail current does not change with temperature, but the bank
+switches' on-resistance grows, and bands 4 to 7 have the most switches on.
+More tail current in every band would cost headroom at the slow corner, where
+the tail kept 0.165 V against the 0.15 V row. The band-2 segment therefore
+went from four to five 160 um devices, which adds about 3.6% of tail current
+in bands 4 to 7 only. On a scratch copy of the 110 C netlist, band 7 at
+vtune_min then reached 0.611 V at 1.26 V and 0.597 V at 1.14 V, and the
+startup bench at slow kept 0.155 V of tail headroom in band 7. A four and a
+half unit segment (180 um devices) gave 0.603 V, 0.589 V and 0.160 V.
+
 Kit varactor model at high temperature (open)
 ---------------------------------------------
 

@@ -60,12 +60,13 @@ C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=seg1}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
 T {16 units, 0.229 mA} 1240 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MT3 l=0.5u w=160u ng=32 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MT3 l=0.5u w=160u ng=32 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=pgate}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=seg2}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=vdd}
-T {32 units, 0.457 mA} 1540 40 0 0 0.2 0.2 {}
+T {40 units, 0.571 mA. Five devices, not four, because bands 4 to 7
+carry the bank switches' loss, which grows at 110 C} 1540 40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MS0 l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l25 lab=seg0}
@@ -86,7 +87,7 @@ C {lab_pin.sym} 1520 170 0 1 {name=l33 lab=seg2}
 C {lab_pin.sym} 1480 200 0 0 {name=l34 lab=band2_n}
 C {lab_pin.sym} 1520 230 0 1 {name=l35 lab=tdrain}
 C {lab_pin.sym} 1520 200 0 1 {name=l36 lab=vdd}
-T {about 10 mV at 0.457 mA and slow} 1540 240 0 0 0.2 0.2 {}
+T {about 13 mV at 0.571 mA and slow} 1540 240 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MEN l=0.13u w=720u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l37 lab=tdrain}
