@@ -2,6 +2,10 @@ Oravo core tank amplitude, loaded by the coil, straps and buffers, tail fed by t
 .param supply={vdd} vt={vtune_mid}
 .include benches/fixture.spice
 
+* bias block and buffers as schematics: the row judges the drawn core alone
+.include build/xschem/bias.spice
+.include build/xschem/buffer.spice
+
 .save v(xdut.tp) v(xdut.tn)
 .tran 4p 160n 0 4p
 .control

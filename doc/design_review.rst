@@ -128,11 +128,15 @@ corner named, in the run named in the README's results table unless stated.
        the drift, tau and the distance of the last 40 cycles from the final
        value beside each. At tt in band 0 the fit gives 14.84 MHz/V with
        drifts of 5.6 and 7.4 MHz over the window (tau 44 and 41 ns), where
-       the last-window method gave 15.54 MHz/V.
-     - row pushing (push.drift_*_mhz and push.tau_*_ns printed per supply);
-       tests/test_measure.py drives the fit with a signal of known answer
-       and a slow drift, a flat signal, and a drift slower than the run,
-       which must fail.
+       the last-window method gave 15.54 MHz/V. At slow in bands 5 to 7 the
+       frequency overshoots by about 0.2 MHz and creeps back, which one
+       exponential cannot fit inside the window. There the bench takes the
+       mean of the last 40 cycles and prints fitted_low or fitted_high as 0
+       with the drift over the window. Those bands push by 3 to 6 MHz/V.
+     - row pushing (push.fitted_*, push.drift_*_mhz and push.tau_*_ns
+       printed per supply); tests/test_measure.py drives the fit with a
+       signal of known answer and a slow drift, a flat signal, and a linear
+       ramp that no exponential fits, whose last-window difference is exact.
    * - L2
      - The fast corner at 110 C was never simulated, because of the kit's
        svaricap well diode.

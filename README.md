@@ -17,7 +17,7 @@ Oravo is a 2.2 to 2.6 GHz LC voltage-controlled oscillator on IHP SG13G2, built 
  vss ───────────────┴─────────────────── outp       outn
 ```
 
-The coil is not drawn. It is a five-element pi model (series L and R, feedback capacitance, two unequal shunt capacitances) owned by the Python package in `coil/`, and the core is sized against that model.
+The coil is not drawn. It is a five-element pi model (series L and R, feedback capacitance, two unequal shunt capacitances) owned by the Python package in `coil/`, and the core is sized against that model. The core is drawn (`layout/`), and every row is judged on its extracted netlist, with bias and buffers as schematics.
 
 ## Ports
 
@@ -63,24 +63,34 @@ Open items are listed in `signoff/pending`, which CI prints: the fast-corner row
 
 ## Tools
 
-The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The other tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, GNU make and Python 3.11 with the pinned packages of `requirements.txt` (numpy, scikit-rf, pytest and their dependencies). Every package named there is served by the registry, so no substitute was needed.
+The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The other tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic 8.3, KLayout 0.30, GNU make and Python 3.11 with the pinned packages of `requirements.txt` (numpy, scipy, scikit-rf, klayout, pytest and their dependencies). Every package named there is served by the registry, so no substitute was needed.
 
 ## Use
 
-`make` netlists the schematics and runs the main job, the clock bench at the typical corner, which prints the tank frequency (f_ghz), its amplitude (amp_vpk), the supply current (idd_ma) and the output clock's swing, settle time and duty cycle.
+`make` netlists the schematics, draws and extracts the core, and runs the main job, the clock bench at the typical corner without mismatch samples. It prints the tank frequency (f_ghz), its amplitude (amp_vpk), the supply current (idd_ma) and the output clock's swing, settle time and duty cycle.
 
-`make test` runs the Python tests and then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what is missing and calls `make test`, then prints `signoff/pending`.
+`make test` runs the Python tests, the own layout rule script on the core (`make rules`) and then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what is missing and calls `make test`, then prints `signoff/pending`.
 
-Other targets: `make coil` rewrites `spice/coil.spice` from the coil model, `make check-coil` fails if the committed file differs, and `make blocks` runs the block benches (bias, varactor C-V, tank capacitance) at tt, slow and fast_50c.
+Other targets:
+
+| Target | Does |
+|---|---|
+| `make layout` | builds `build/gds/core.gds` from `layout/core.tcl` and writes the core's extracted netlist, printing the layout budget figures |
+| `make rules` | checks LU.b and the wide-metal spacing rules on the core (`layout/rules.py`) |
+| `make doc/core_layout.png` | draws the layout picture |
+| `make hot110` | runs every bench once at the fast corner (110 C) on a copy with the varactor well diode bypassed, outside CI (`doc/crossings.rst`) |
+| `make blocks` | runs the block benches (bias, varactor C-V, tank capacitance) at tt, slow and fast_50c |
+| `make coil`, `make check-coil` | rewrites `spice/coil.spice` from the coil model, or fails if the committed file differs |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols: core, bias, buffer |
-| spice/ | hand-written top level, the generated coil subcircuit, estimated wire loads |
+| spice/ | hand-written top level, the generated coil subcircuit, estimated wire loads outside the core |
+| layout/ | the Magic script that draws the core, its KLayout steps, the extraction script, the picture script and the own rule script |
 | benches/ | ngspice decks, their shared fixture, and the post-processing of cycle figures |
 | coil/ | the coil package: pi model, two-port simulation through 50 ohm ports, S to Y, fit, Touchstone reader |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | tank capacitance budget, design review table, design failures |
-| tests/ | pytest tests; cases/ holds inputs written here |
+| doc/ | tank capacitance budget, design review table, design failures, hot corner estimate and crossings, layout picture |
+| tests/ | pytest tests; cases/ holds inputs written here, faults/ the planted faults that signoff applies to a copy |
