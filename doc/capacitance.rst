@@ -8,8 +8,9 @@ parts:
 * the coil's own pi model
 * the NMOS and PMOS cross-coupled pairs (80u/0.13u each) with the 21 um
   coupling capacitors CC1 and CC2
-* the fixed capacitors CT1 and CT2, two 15.5 um x 15.5 um cap_cmim across tp
-  and tn, turned opposite ways so that tp and tn each carry one bottom plate
+* the fixed capacitors CT1 and CT2, two cap_cmim across tp and tn (15.5 um
+  square on this page, 13 um since the core was drawn), turned opposite ways
+  so that tp and tn each carry one bottom plate
 * the varactor array of 10 sg13_hv_svaricap units (w=3.74u l=0.8u Nx=10)
 * the 3-bit bank of seven units, each two 14 um x 14 um cap_cmim plates in
   series with a 60u/0.13u switch between them and 0.5u x 30u rppd feeds (about
@@ -20,8 +21,11 @@ The fixed capacitors hold the high-Q part of the smallest capacitance. They
 replaced 11 of the 21 varactor units of the first tank, because the array was
 about three times larger than band overlap needs.
 
-All figures on this page are from simulations of the core schematic. None is
-from an extracted layout.
+All figures on this page are from simulations of the core schematic, made
+before the core was drawn, with CT1 and CT2 at 15.5 um. None is from an
+extracted layout. The drawn core adds about 130 fF to ground on each tank node
+and 60 fF between them (layout/README.rst), and CT1 and CT2 were cut to 13 um
+to bring the range back (doc/failures.rst).
 
 How it is measured
 ------------------

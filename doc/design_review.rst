@@ -145,6 +145,10 @@ corner named, in the run named in the README's results table unless stated.
        fast_50c stands in. ``make hot110`` runs every bench once at the fast
        corner on a copy whose varactor substrate pins are tied to their
        wells, and doc/crossings.rst records the figures as a 110 C estimate.
+       On the drawn core the estimate first gave 0.595 V in band 7 at
+       vtune_min, 5 mV short. The band-2 tail segment went from four to five
+       devices, which lifts bands 4 to 7 only, and the estimate now gives
+       0.611 V with every other row met (doc/failures.rst).
      - make hot110, doc/crossings.rst
    * - L3
      - Strap resistance and capacitance inside the core could use up the
