@@ -8,7 +8,10 @@ temperature and passives. They are run once, outside CI. The core is simulated
 from its extracted netlist (our own, from the drawn layout), and bias and
 buffer from their schematics, with the coil model and the estimated wire loads
 outside the core. No figure comes from the model. All runs were made on
-2026-12-25 on commit 98efc46.
+2026-12-25. The 110 C estimate, the startup runs and the tune runs at 110 C
+are from commit d413d23, which gave the band-2 tail segment five devices.
+The other runs are from commit 98efc46, before that change, which raises the
+tail current in bands 4 to 7 by about 3.6% and changes nothing else.
 
 The 110 C copy
 --------------
@@ -35,10 +38,12 @@ at ff, 1.14 V and 50 C gives 0.643 V and 2.204 GHz in band 7 on both.
 
    signoff sim signoff/oravo.toml startup tune push clock bufloop --corner fast --samples 0 -j 3
 
-in the copy under ``build/hot``. It took 15 minutes on three cores.
+in the copy under ``build/hot``. It took 18 minutes on three cores.
 
-The amplitude row misses. Band 7 at vtune_min reaches 0.595 V, 5 mV (0.8 %)
-short of 0.6 V, and band 6 reaches 0.599 V. Every other row is met.
+Every row is met. The least amplitude is 0.611 V, in band 7 at vtune_min.
+On commit 98efc46, with four devices in the band-2 tail segment, the same
+run gave 0.595 V there, 5 mV short, and band 6 reached 0.599 V, which is why
+the segment was changed (doc/failures.rst).
 
 .. list-table::
    :header-rows: 1
@@ -51,25 +56,25 @@ short of 0.6 V, and band 6 reaches 0.599 V. Every other row is met.
      - Result
    * - startup_amplitude
      - startup
-     - 69.2 ns
+     - 68.8 ns
      - band 7
      - at most 200 ns
      - met
    * - startup_frequency
      - startup
-     - 24.2 ns
+     - 23.4 ns
      - band 0
      - at most 200 ns
      - met
    * - tail_headroom
      - startup
-     - 0.433 V
+     - 0.422 V
      - band 7
      - at least 0.15 V
      - met
    * - cover_low
      - tune
-     - 2.158 GHz
+     - 2.157 GHz
      - band 7, vtune_min
      - at most 2.2 GHz
      - met
@@ -87,13 +92,13 @@ short of 0.6 V, and band 6 reaches 0.599 V. Every other row is met.
      - met
    * - amplitude
      - tune
-     - 0.595 V
+     - 0.611 V
      - band 7, vtune_min
      - at least 0.6 V
-     - missed by 5 mV
+     - met
    * - pushing
      - push
-     - 10.4 MHz/V
+     - 10.5 MHz/V
      - band 0
      - at most 80 MHz/V (stretch 30)
      - met
@@ -105,7 +110,7 @@ short of 0.6 V, and band 6 reaches 0.599 V. Every other row is met.
      - met
    * - clock_settle
      - clock
-     - 5.5 ns
+     - 5.3 ns
      -
      - at most 200 ns
      - met
@@ -116,8 +121,8 @@ short of 0.6 V, and band 6 reaches 0.599 V. Every other row is met.
      - at least 60 deg
      - met
 
-Pushing falls from 10.4 MHz/V in band 0 to 7.1 MHz/V in band 7. The push bench
-gives 0.604 V in band 7 at vtune_mid and vdd_min. The clock bench draws
+Pushing falls from 10.5 MHz/V in band 0 to 7.7 MHz/V in band 7. The push bench
+gives 0.619 V in band 7 at vtune_mid and vdd_min. The clock bench draws
 3.42 mA with a nominal duty cycle of 50.9 %, but supply_current and
 clock_typical are rows of the typical corner alone, and duty_mismatch was not
 run because ``--samples 0`` leaves its samples out.
@@ -198,14 +203,22 @@ and those in the copy with another::
      CORNER=fast_low_supply,fast_passives_wcs BENCHES="startup bufloop bias tune" \
      benches/hot110.sh
 
-The first took 32 minutes and the second 17, each on three cores.
+The first took 32 minutes and the second 17, each on three cores. After the
+band-2 segment was changed, tune and startup were run again in the copy at
+both 110 C crossings (``BENCHES="startup tune"``, 16 minutes) and startup on
+the product netlist at the other five (6 minutes)::
 
-The amplitude row misses at both crossings at 110 C. At fast_low_supply band 7
-at vtune_min reaches 0.581 V, 19 mV (3.2 %) short, and bands 4 to 7 at
-vtune_min all fall below 0.6 V. At fast_passives_wcs band 7 at vtune_min
-reaches 0.581 V, also 19 mV short, and bands 5 to 7 fall below. Every row is
-met at the other five crossings, and at the 50 C stand-ins the least amplitude
-is 0.629 V.
+   signoff sim build/crossings/oravo.toml startup \
+     --corner slow,fast_cold,fast_50c_low_supply,slow_passives_bcs,fast_passives_wcs_50c \
+     --samples 0 -j 3
+
+The amplitude row still misses at both crossings at 110 C, by less than 4 mV.
+At fast_low_supply band 7 at vtune_min reaches 0.597 V (0.581 V before the
+change), and at fast_passives_wcs 0.598 V (0.581 V before). Band 6 is at
+0.601 and 0.607 V. These two cases stay in signoff/pending. A sixth device,
+or a wider fifth, would cost tail headroom at slow, where band 7 keeps
+0.155 V against the 0.15 V row, and at slow_passives_bcs, where it keeps
+0.154 V. Every row is met at the other five crossings.
 
 .. list-table:: tune (limits: cover_low at most 2.2 GHz, cover_high at least 2.6 GHz, no gap, amplitude at least 0.6 V)
    :header-rows: 1
@@ -232,8 +245,8 @@ is 0.629 V.
      - 2.158
      - 2.731
      - 0
-     - 0.581
-     - amplitude missed by 19 mV
+     - 0.597
+     - amplitude missed by 3.4 mV
    * - fast_50c_low_supply
      - 2.154
      - 2.728
@@ -247,11 +260,11 @@ is 0.629 V.
      - 0.708
      - met
    * - fast_passives_wcs (estimate)
-     - 2.041
+     - 2.040
      - 2.640
      - 0
-     - 0.581
-     - amplitude missed by 19 mV
+     - 0.598
+     - amplitude missed by 1.7 mV
    * - fast_passives_wcs_50c
      - 2.037
      - 2.638
@@ -278,25 +291,25 @@ is 0.629 V.
      - 0.792
    * - slow
      - 7
-     - 72.2
+     - 70.3
      - 24.8
-     - 0.165
+     - 0.155
      - 2.085
-     - 0.670
+     - 0.690
    * - fast_cold
      - 0
      - 40.9
      - 6.1
-     - 0.286
+     - 0.287
      - 2.622
      - 0.722
    * - fast_cold
      - 7
-     - 56.9
+     - 56.4
      - 7.6
-     - 0.267
-     - 2.199
-     - 0.685
+     - 0.256
+     - 2.198
+     - 0.699
    * - fast_low_supply (estimate)
      - 0
      - 46.3
@@ -306,67 +319,67 @@ is 0.629 V.
      - 0.643
    * - fast_low_supply (estimate)
      - 7
-     - 65.2
+     - 64.7
      - 7.5
-     - 0.322
-     - 2.208
-     - 0.592
+     - 0.311
+     - 2.207
+     - 0.607
    * - fast_50c_low_supply
      - 0
      - 43.0
-     - 5.6
+     - 6.0
      - 0.314
      - 2.632
-     - 0.685
+     - 0.686
    * - fast_50c_low_supply
      - 7
      - 59.9
-     - 7.5
-     - 0.293
-     - 2.204
-     - 0.643
+     - 7.1
+     - 0.282
+     - 2.203
+     - 0.657
    * - slow_passives_bcs
      - 0
-     - 35.6
+     - 35.3
      - 11.4
-     - 0.181
+     - 0.180
      - 2.645
      - 0.795
    * - slow_passives_bcs
      - 7
-     - 54.6
-     - 16.1
-     - 0.164
-     - 2.212
-     - 0.728
+     - 53.2
+     - 15.7
+     - 0.154
+     - 2.211
+     - 0.746
    * - fast_passives_wcs (estimate)
      - 0
      - 57.1
-     - 23.0
+     - 21.4
      - 0.439
      - 2.557
-     - 0.667
+     - 0.668
    * - fast_passives_wcs (estimate)
      - 7
-     - 83.3
-     - 7.8
-     - 0.427
+     - 82.9
+     - 7.3
+     - 0.416
      - 2.082
-     - 0.582
+     - 0.598
    * - fast_passives_wcs_50c
      - 0
-     - 53.7
-     - 26.6
+     - 54.1
+     - 25.8
      - 0.410
      - 2.551
      - 0.708
    * - fast_passives_wcs_50c
      - 7
-     - 77.7
+     - 77.3
      - 7.3
-     - 0.399
-     - 2.080
-     - 0.632
+     - 0.388
+     - 2.079
+     - 0.648
 
 .. list-table:: bufloop (limit: phase margin at least 60 deg)
    :header-rows: 1
@@ -396,7 +409,7 @@ is 0.629 V.
      - 80.4
      - 194
 
-The bias bench has no rows. Its tail margin is VSD minus VDSAT of the tail in
+The bias bench has no rows, and its figures below are from commit 98efc46, with four devices in the band-2 segment. Its tail margin is VSD minus VDSAT of the tail in
 band 7 with ptail held at 0.9 V, and again at the top of the ptail window
 (0.97 V).
 
@@ -462,7 +475,7 @@ band 7 with ptail held at 0.9 V, and again at the top of the ptail window
 
 At 110 C and 1.14 V the tail leaves saturation by 9 mV when ptail is forced to
 0.97 V. In the whole IP at the same crossing ptail sits lower, and startup
-gives the tail 0.322 V, so no row is touched.
+gives the tail 0.311 V, so no row is touched.
 
 Not run
 -------
