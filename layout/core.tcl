@@ -54,6 +54,19 @@ proc ntap {x1 y1 x2 y2} {
     rect nsc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
 
+# drain buses of a pair on Metal3 and Metal4, each strap coming down on its own side
+proc drain_buses {half cut reach} {
+    foreach net {tn tp} {
+        lassign $::bus($net) bottom top
+        foreach layer {m3 m4} { rect $layer -$half $bottom $half $top }
+        rect via3 -$cut [expr {$bottom + 0.2}] $cut [expr {$top - 0.2}]
+    }
+    lassign $::bus(tp) bottom top
+    stack -$reach [expr {$bottom + 0.2}] -6.5 [expr {$top - 0.2}] 4 6
+    lassign $::bus(tn) bottom top
+    stack 6.5 [expr {$bottom + 0.2}] $reach [expr {$top - 0.2}] 4 6
+}
+
 set mos {l 0.13 guard 0 conn_gates 1 viagate 0}
 set small {l 0.13 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0}
 
@@ -92,13 +105,7 @@ foreach via {via1 via2 via3} { rect $via -25.8 1.4 25.8 4.0 }
 
 set bus(tn) {10.4 12.4}
 set bus(tp) {14.4 16.4}
-foreach net {tn tp} {
-    lassign $bus($net) bottom top
-    foreach layer {m3 m4} { rect $layer -25.5 $bottom 25.5 $top }
-    rect via3 -25.3 [expr {$bottom + 0.2}] 25.3 [expr {$top - 0.2}]
-}
-stack -25.3 14.6 -6.5 16.2 4 6
-stack 6.5 10.6 25.3 12.2 4 6
+drain_buses 25.5 25.3 25.3
 
 # Drains leave on Metal1 above the fingers and sources on Metal2 below, so that
 # no drain Metal2 runs beside a source over the fingers
@@ -402,13 +409,7 @@ set bus(tn) {162.2 164.2}
 set bus(tp) {166.0 168.0}
 set gp(gp1) {160.6 161.6}
 set gp(gp2) {159.0 160.0}
-foreach net {tn tp} {
-    lassign $bus($net) bottom top
-    foreach layer {m3 m4} { rect $layer -27 $bottom 27 $top }
-    rect via3 -26.8 [expr {$bottom + 0.2}] 26.8 [expr {$top - 0.2}]
-}
-stack -26.6 166.2 -6.5 167.8 4 6
-stack 6.5 162.4 26.6 164.0 4 6
+drain_buses 27 26.8 26.6
 
 rect nwell -27.5 168.8 27.5 176.5
 ntap -27 174.0 27 175.0
