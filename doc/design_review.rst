@@ -159,10 +159,11 @@ corner named, in the run named in the README's results table unless stated.
        each pair's drain bus (0.117 to 0.127 ohm) printed apart. Extraction
        adds 131 fF to ground on tp, over the 100 fF budget (signoff/pending),
        and 60 fF between tp and tn. CT1 and CT2 were cut from 15.5 to 13 um
-       to re-centre the range. On the extracted core the tune bench gives
-       0.664 V at tt, 0.660 V at slow and 0.645 V at fast_50c over every band
-       and tuning end, against 0.684, 0.678 and 0.666 V on the schematic
-       (signoff run of commit 98efc46).
+       to re-centre the range. On the extracted core, with the band-2 tail
+       segment widened for 110 C (L2), the tune bench gives 0.683 V at tt,
+       0.681 V at slow and 0.661 V at fast_50c in band 7 at vtune_min, the
+       least of every band and tuning end, against 0.684, 0.678 and 0.666 V
+       on the schematic before the core was drawn (README's results).
      - layout/extract.py prints each strap's resistance and the capacitance
        added per tank node; rows amplitude and core_amplitude on the
        extracted core.
@@ -172,9 +173,10 @@ corner named, in the run named in the README's results table unless stated.
      - serious
      - The extracted netlist carries the ptail and vss paths from the pins
        to the 44 source columns, 0.191 and 0.192 ohm, with at least 220 cuts
-       at every via level. tail_headroom on the extracted core is 0.165 V at
-       slow (0.163 V on the schematic) and 0.280 V at tt (signoff run of
-       commit 98efc46).
+       at every via level. tail_headroom on the extracted core was 0.165 V at
+       slow before the band-2 tail segment was widened (L2) and is 0.155 V
+       since, with 0.269 V at tt (README's results). The schematic gave
+       0.163 V at slow before the core was drawn.
      - row tail_headroom on the extracted core; layout/extract.py prints the
        path resistance and the cuts per via level.
    * - L5
@@ -194,7 +196,12 @@ corner named, in the run named in the README's results table unless stated.
      - The mismatch samples run only band 0 at vtune_max, the one clock
        point that bounds the duty cycle (the deck runs it alone when the
        probe device shows a mismatch draw). The planted circuit fault aims
-       at tail_headroom, which the short startup bench prints. CI_TIME
+       at tail_headroom_slow, which the short startup bench prints at the
+       slow corner. The clean-clone CI run of commit 0fd19fb took 18.7
+       minutes on 8 cores and 127 CPU minutes, faults and extraction
+       included. Before that budget was relied on, the two slow-corner
+       startup runs (bands 0 and 7) were timed on the extracted core, 153 CPU
+       seconds against 149 s on the schematic, run one after the other.
      - CI time and bench times in the README.
    * - L7
      - A core bench without its next stages could pass core_amplitude while

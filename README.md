@@ -33,33 +33,48 @@ The coil is not drawn. It is a five-element pi model (series L and R, feedback c
 
 ## Results
 
-All figures are from the transistor schematics (core, bias and buffer netlisted from xschem, with the coil model and the estimated wire loads), none from an extracted layout or the model. They come from the `signoff run signoff/oravo.toml` that `.ci/run` made on a clean clone of commit eb4ca8a, whose circuits and benches are the ones described here, and each row is the worst value over its runs at that corner. The fast corner of the specification (ff, 1.26 V, 110 C) cannot be simulated, because the kit's svaricap model gives a NaN capacitance above about 55 C and every run with the varactor stops at its first time point. The project therefore adds a stand-in corner, fast_50c (ff, 1.26 V, 50 C, bcs), and lists the fast-corner rows in `signoff/pending`. The sign-off verdict is SIGNOFF OPEN.
+Every row is judged on the drawn core's extracted netlist (our own, written by `layout/extract.py` from the GDS), with the bias block and the buffers as schematics, the coil model and the estimated wire loads outside the core. The extracted figures below come from the `signoff run signoff/oravo.toml` that `.ci/run` made on a clean clone of commit 0fd19fb, and each is the worst value over its runs at that corner. The schematic figures beside them come from a `signoff run --only spec` of commit ebb9f37 on the schematics alone, before the core was drawn (CT1 and CT2 at 15.5 um, four devices in the band-2 tail segment), with the push figures measured again from that run's waveforms by the current `benches/measure.py`. The two columns therefore differ by the layout and by the two changes it brought (CT1 and CT2 cut to 13 um, five devices in the band-2 segment, see `doc/failures.rst`).
 
-| Row | Limit | tt | slow | fast (110 C) | fast_50c |
-|---|---|---|---|---|---|
-| startup_amplitude (ns) | at most 200 | 64.0 | 65.9 | no value | 61.2 |
-| startup_frequency (ns) | at most 200 | 10.3 | 19.3 | no value | 32.3 |
-| cover_low (GHz) | at most 2.2 | 2.082 | 2.025 | no value | 2.139 |
-| cover_high (GHz) | at least 2.6 | 2.707 | 2.656 | no value | 2.760 |
-| cover_gaps (MHz) | at most 0 | 0 | 0 | no value | 0 |
-| amplitude (V peak) | at least 0.6 | 0.684 | 0.678 | no value | 0.666 |
-| pushing (MHz/V) | at most 80, stretch 30 | 15.5 | 16.3 | no value | 15.1 |
-| supply_current (mA) | at most 8, tt only | 3.13 | | | |
-| clock_typical (% of vdd) | at least 90, tt only | 104.0 | | | |
-| clock (% of vdd) | at least 90 | 104.0 | 106.3 | no value | 102.4 |
-| clock_settle (ns) | at most 200 | 11.5 | 27.8 | no value | 4.9 |
-| duty_mismatch (%) | 47 to 53, 16 samples at tt | 50.93 to 51.79 | | | |
-| buffer_stability (deg) | at least 60 | 76.1 | 76.2 | 77.8 | 77.2 |
-| tail_headroom (V), own row | at least 0.15 | 0.276 | 0.163 | no value | 0.396 |
-| phase_noise, model_frequency | | not built | | | |
+The fast corner of the specification (ff, 1.26 V, 110 C) cannot be simulated, because the kit's svaricap model gives a NaN capacitance above about 52.5 C and every run with the varactor stops at its first time point. The fast-corner rows are listed in `signoff/pending`, and fast_50c (ff, 1.26 V, 50 C, bcs) stands in. The 110 C column is an estimate from `make hot110` on commit d413d23, which runs the extracted core on a copy whose varactor substrate pins are tied to their wells (`doc/crossings.rst`). The sign-off verdict is SIGNOFF OPEN for both configurations.
 
-At tt in band 3 with vtune at 0.6 V, the clock bench gives 2.367 GHz with a differential tank amplitude of 0.736 V peak, and the whole IP draws 3.13 mA. The output duty cycle stays within 50.9% to 51.8% over the 16 mismatch samples, which run all three clock points (band 3 at mid tuning, band 0 at vtune_max, band 7 at vtune_min).
+| Row | Limit | tt schematic | tt extracted | slow schematic | slow extracted | fast_50c schematic | fast_50c extracted | fast 110 C estimate |
+|---|---|---|---|---|---|---|---|---|
+| startup_amplitude (ns) | at most 200 | 64.0 | 66.7 | 65.9 | 70.3 | 61.2 | 64.0 | 68.8 |
+| startup_frequency (ns) | at most 200 | 10.3 | 10.2 | 19.3 | 24.8 | 32.3 | 28.4 | 23.4 |
+| cover_low (GHz) | at most 2.2 | 2.082 | 2.101 | 2.025 | 2.051 | 2.139 | 2.152 | 2.157 |
+| cover_high (GHz) | at least 2.6 | 2.707 | 2.688 | 2.656 | 2.651 | 2.760 | 2.726 | 2.729 |
+| cover_gaps (MHz) | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| amplitude (V peak) | at least 0.6 | 0.684 | 0.683 | 0.678 | 0.681 | 0.666 | 0.661 | 0.611 |
+| pushing (MHz/V) | at most 80, stretch 30 | 14.8 | 13.4 | 14.9 | 13.0 | 14.2 | 12.7 | 10.5 |
+| supply_current (mA) | at most 8, tt only | 3.13 | 3.13 | | | | | |
+| clock_typical (% of vdd) | at least 90, tt only | 103.9 | 103.9 | | | | | |
+| clock (% of vdd) | at least 90 | 103.9 | 103.9 | 106.1 | 106.1 | 102.4 | 102.3 | 101.7 |
+| clock_settle (ns) | at most 200 | 11.7 | 11.9 | 28.6 | 28.7 | 5.2 | 5.6 | 5.3 |
+| duty_mismatch (%) | 47 to 53, 16 samples at tt | 49.43 to 50.78 | 49.59 to 50.93 | | | | | |
+| buffer_stability (deg) | at least 60 | 76.9 | 76.9 | 77.0 | 77.0 | 78.1 | 78.1 | 78.6 |
+| tail_headroom (V), own row | at least 0.15 | 0.276 | 0.269 | 0.163 | 0.155 | 0.396 | 0.392 | 0.422 |
+| tail_headroom_slow (V), own row | at least 0.15, slow only | | | 0.163 | 0.155 | | | |
+| phase_noise, model_frequency | | not built | | | | | | |
 
-That `.ci/run` took about 17 minutes on 8 cores, of which the sign-off run took 16.5 minutes (about 128 CPU minutes). The tune deck, 16 transients in series, is the longest single run at about 11 minutes a corner. One slow-corner transient of the whole IP (the startup bench, 250 ns, band 7) took 73 s in that run, with other runs sharing the cores. The block benches behind the design review (bias, varactor C-V, tank capacitance) are run by `make blocks`, and their figures are in `doc/capacitance.rst`.
+The drawn core alone is judged by `signoff/oravo_core.toml`, whose row core_amplitude (at least 0.6 V in bands 0 and 7) runs the core_tank bench: the extracted core loaded by the coil model, the straps outside the core and both buffers, with its tail fed by the bias block. In that CI run it gave 0.756 and 0.704 V at tt, 0.799 and 0.704 V at slow and 0.699 and 0.680 V at fast_50c (bands 0 and 7). The core passes signoff's drc, lvs and pex, and our own LU.b and wide-metal spacing script (`make rules`). The extraction adds 131 fF to ground on tp and 127 fF on tn, over the 100 fF budget, and 60 fF between them. Each strap inside the core is 0.040 to 0.042 ohm and the ptail and vss paths together 0.38 ohm (`layout/README.rst`).
 
-In the slow corner the first operating point of every whole-IP transient is reached only by ngspice's transient fallback, which signoff notes. In a scratch run the same deck converged directly when the kit's OSDI libraries were loaded in the kit's own order (psp103 before mosvar), so the order in signoff's `.spiceinit` appears to be the cause. The fallback converged in every run and no figure depends on it.
+At tt in band 3 with vtune at 0.6 V, the clock bench gives 2.372 GHz with a differential tank amplitude of 0.718 V peak, and the whole IP draws 3.13 mA. The nominal duty cycle over the bench's three clock points is 50.8% at tt, 49.5% at slow and 51.1% at fast_50c at its furthest from 50%, and the 16 mismatch samples (band 0 at vtune_max) lie between 49.6% and 50.9%.
 
-Open items are listed in `signoff/pending`, which CI prints: the fast-corner rows, the Verilog-A model and the phase-noise bench, the drawn and extracted core, the crossings runs and the planted faults. Design failures met so far are in `doc/failures.rst`, and the design review table with the test that covers each finding is in `doc/design_review.rst`.
+That `.ci/run` took 18.7 minutes on 8 cores and 127 CPU minutes, against a budget of 220. Summed over their runs in that CI run, with the cores shared, the benches took:
+
+| Bench | Runs | CPU minutes | Longest run (min) |
+|---|---|---|---|
+| tune | 4 corners, 16 transients each | 40.7 | 13.7 (slow) |
+| push | 32 | 40.9 | 1.9 |
+| clock | 4 corners and 16 mismatch samples | 29.7 | 3.5 |
+| startup | 8 | 9.1 | 1.5 |
+| core_tank | 8 | 4.8 | 0.8 |
+| planted faults | 2 startup runs and one layout rebuild with lvs | 2.3 and 0.3 | 1.2 |
+| bufloop | 4 | under 0.1 | |
+
+The fast-corner runs stop at their first time point, so they take almost nothing. `make` itself (the clock bench at tt without samples) took 2 min 45 s on one core on the schematic. The block benches behind the design review (bias, varactor C-V, tank capacitance) are run by `make blocks`, and their figures are in `doc/capacitance.rst`.
+
+Open items are listed in `signoff/pending`, which CI prints: the fast-corner rows, the Verilog-A model and the phase-noise bench, the core's capacitance budget, the amplitude at the two 110 C crossings and the model's planted fault. Design failures met so far are in `doc/failures.rst`, the design review table with the test that covers each finding is in `doc/design_review.rst`, and the hot corner estimate and the crossings are in `doc/crossings.rst`.
 
 ## Tools
 
