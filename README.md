@@ -33,7 +33,7 @@ The coil is not drawn. It is a five-element pi model (series L and R, feedback c
 
 ## Results
 
-Every row is judged on the drawn core's extracted netlist (our own, written by `layout/extract.py` from the GDS), with the bias block and the buffers as schematics, the coil model and the estimated wire loads outside the core. The extracted figures below come from the `signoff run signoff/oravo.toml` that `.ci/run` made on a clean clone of commit 0fd19fb, and each is the worst value over its runs at that corner. The schematic figures beside them come from a `signoff run --only spec` of commit ebb9f37 on the schematics alone, before the core was drawn (CT1 and CT2 at 15.5 um, four devices in the band-2 tail segment), with the push figures measured again from that run's waveforms by the current `benches/measure.py`. The two columns therefore differ by the layout and by the two changes it brought (CT1 and CT2 cut to 13 um, five devices in the band-2 segment, see `doc/failures.rst`).
+Every row is judged on the drawn core's extracted netlist (our own, written by `layout/extract.py` from the GDS), with the bias block and the buffers as schematics, the coil model and the estimated wire loads outside the core. The extracted figures below come from the `signoff run signoff/oravo.toml` that `.ci/run` made on a clean clone of commit 0fd19fb, and each is the worst value over its runs at that corner. The schematic figures beside them come from a `signoff run --only spec` of commit ebb9f37 on the schematics alone, before the core was drawn (CT1 and CT2 at 15.5 um, four devices in the band-2 tail segment), with the push figures measured again from that run's waveforms by the current `benches/measure.py`. The two columns therefore differ by the layout and by the two changes it brought (CT1 and CT2 cut to 13 um, five devices in the band-2 segment, see `doc/failures.rst`), and `doc/layout_cost.rst` sets them side by side with the parasitics.
 
 The fast corner of the specification (ff, 1.26 V, 110 C) cannot be simulated, because the kit's svaricap model gives a NaN capacitance above about 52.5 C and every run with the varactor stops at its first time point. The fast-corner rows are listed in `signoff/pending`, and fast_50c (ff, 1.26 V, 50 C, bcs) stands in. The 110 C column is an estimate from `make hot110` on commit d413d23, which runs the extracted core on a copy whose varactor substrate pins are tied to their wells (`doc/crossings.rst`). The sign-off verdict is SIGNOFF OPEN for both configurations.
 
@@ -107,5 +107,5 @@ Other targets:
 | benches/ | ngspice decks, their shared fixture, and the post-processing of cycle figures |
 | coil/ | the coil package: pi model, two-port simulation through 50 ohm ports, S to Y, fit, Touchstone reader |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | tank capacitance budget, design review table, design failures, hot corner estimate and crossings, layout picture |
+| doc/ | tank capacitance budget, cost of the layout, design review table, design failures, hot corner estimate and crossings, layout picture |
 | tests/ | pytest tests; cases/ holds inputs written here, faults/ the planted faults that signoff applies to a copy |
