@@ -128,7 +128,8 @@ corner named, in the run named in the README's results table unless stated.
        the drift, tau and the distance of the last 40 cycles from the final
        value beside each. At tt in band 0 the fit gives 14.84 MHz/V with
        drifts of 5.6 and 7.4 MHz over the window (tau 44 and 41 ns), where
-       the last-window method gave 15.54 MHz/V. At slow in bands 5 to 7 the
+       the last-window method gave 15.54 MHz/V (schematic, the signoff run
+       of ebb9f37 in the README's results). At slow in bands 5 to 7 the
        frequency overshoots by about 0.2 MHz and creeps back, which one
        exponential cannot fit inside the window. There the bench takes the
        mean of the last 40 cycles and prints fitted_low or fitted_high as 0

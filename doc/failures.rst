@@ -129,6 +129,18 @@ vtune_min then reached 0.611 V at 1.26 V and 0.597 V at 1.14 V, and the
 startup bench at slow kept 0.155 V of tail headroom in band 7. A four and a
 half unit segment (180 um devices) gave 0.603 V, 0.589 V and 0.160 V.
 
+Push settling fit at the slow corner
+------------------------------------
+
+The first settling fit in the push bench failed every slow-corner run in
+bands 5 to 7 with a time constant of hundreds of microseconds (schematic,
+the signoff run of ebb9f37). There the frequency rises by about 0.2 MHz in
+the first 40 ns after the window opens and then creeps back by about as much,
+so no single exponential fits it. The bench now takes the mean of the last
+40 cycles in that case and prints fitted_low or fitted_high as 0 beside the
+drift over the window. Those bands push by 3 to 6 MHz/V, far from the 30 MHz/V
+stretch goal.
+
 Kit varactor model at high temperature (open)
 ---------------------------------------------
 
