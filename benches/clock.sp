@@ -11,7 +11,7 @@ Oravo output clock from enable, band 3 at mid tuning and both ends of the range
 * the duty cycle (band 0 at vtune_max) and the nominal run runs all three.
 xmmprobe 0 0 0 0 sg13_lv_nmos w=1u l=1u
 
-.save v(outp) v(outn) v(xdut.tp) v(xdut.tn) i(vsup)
+.save v(outp) v(outn) v(xdut.tp) v(xdut.tn) i(vsup) v(ibias)
 .tran 4p 200n 0 4p
 .control
 set wr_singlescale
@@ -30,6 +30,13 @@ else
   meas tran isup avg i(vsup) from=160n to=200n
   let idd_ma = (-isup - ibiasv)*1e3
   echo "idd_ma = $&idd_ma"
+
+  * Supply current while disabled, before en rises. It is a few uA, so the
+  * bench's 1 Mohm on ibias is taken off as well as its 100 uA.
+  meas tran ioff avg i(vsup) from=2n to=9.5n
+  meas tran vref avg v(ibias) from=2n to=9.5n
+  let idd_off_ua = (-ioff - ibiasv - vref/1e6)*1e6
+  echo "idd_off_ua = $&idd_off_ua"
   destroy all
 
   * the fastest and slowest clocks

@@ -138,6 +138,26 @@ def clock_settle(time, value, vdd, start, duty_bound=0.03, swing_share=0.9):
     return max(settle_time(ends, 1.0 - bad, 1.0, 0.5, start, time[-1]), float(starts[0] - start))
 
 
+def level_before(time, value, enable, guard=0.1e-9):
+    """Highest value before the enable edge starts."""
+    inside = time < enable - guard
+    if not numpy.any(inside):
+        raise MeasureError(f"no samples before {enable * 1e9:.2f} ns")
+    return float(value[inside].max())
+
+
+def together_high(time, first, second, level, start):
+    """Length of the first stretch after start in which both signals are above level."""
+    both = (time >= start) & (first > level) & (second > level)
+    if not numpy.any(both):
+        return 0.0
+    begin = numpy.argmax(both)
+    after = numpy.nonzero(~both[begin:])[0]
+    if after.size == 0:
+        raise MeasureError(f"both outputs stay above {level:.3g} V to the end of the run")
+    return float(time[begin + after[0]] - time[begin])
+
+
 def window(time, value, count=SETTLE_CYCLES, level=None):
     """The last count whole cycles of a signal, cut at its rising crossings."""
     edges = crossings(time, value, numpy.mean(value) if level is None else level)
@@ -291,6 +311,15 @@ def run_clock(folder, points, enable, vdd):
     figures, _ = tank(folder / f"clock_{points[0]}.dat", enable)
     emit("f_ghz", figures["f_ghz"])
     emit("amp_vpk", figures["amp_vpk"])
+
+    # outputs while disabled, and the stretch after enable before the first edges
+    path = folder / f"clock_{points[0]}.dat"
+    data = read_wrdata(path)
+    time = column(data, "time", path)
+    outp, outn = column(data, "v(outp)", path), column(data, "v(outn)", path)
+    emit("out_off_mv", max(level_before(time, outp, enable), level_before(time, outn, enable)) * 1e3)
+    emit("both_high_ns", together_high(time, outp, outn, vdd / 2, enable) * 1e9)
+
     worst = {"swing_pct": math.inf, "settle_ns": 0.0, "duty_low": math.inf, "duty_high": -math.inf}
     for point in points:
         path = folder / f"clock_{point}.dat"

@@ -252,3 +252,34 @@ def test_push_ramp_falls_back_to_the_last_cycles(tmp_path, capsys):
     assert figures["drift_low_mhz"] == pytest.approx(-3e-3 * 83, rel=0.1)
 
 
+
+
+def start_file(path, offset, together_ns, period=1 / 2.4e9, end=60e-9, enable=10e-9, swing=1.2):
+    """Outputs at offset while disabled, both high for together_ns after enable, then a clock."""
+    time = numpy.arange(0, end, 1e-12)
+    clock_start = enable + together_ns * 1e-9
+    phase = ((time - clock_start) % period) / period
+    running = time >= clock_start
+    outp = numpy.where(running, numpy.where(phase < 0.5, 0.0, swing), swing)
+    outn = numpy.where(running, numpy.where(phase < 0.5, swing, 0.0), swing)
+    outp = numpy.where(time < enable, offset, outp)
+    outn = numpy.where(time < enable, offset / 2, outn)
+    vdiff = 0.7 * numpy.sin(2 * math.pi * time / period)
+    write(path, {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xdut.tp)": 0.5 + vdiff / 2, "v(xdut.tn)": 0.5 - vdiff / 2})
+
+
+@pytest.mark.parametrize("offset, together", [(0.03, 5.0), (0.0, 0.0)])
+def test_outputs_while_disabled_and_after_enable(tmp_path, capsys, offset, together):
+    for point in ("b3_mid", "b0_max", "b7_min"):
+        start_file(tmp_path / f"clock_{point}.dat", offset, together)
+    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["out_off_mv"]) == pytest.approx(offset * 1e3, abs=0.01)
+    assert float(printed["both_high_ns"]) == pytest.approx(together, abs=0.01)
+
+
+def test_outputs_that_never_separate_fail():
+    time = numpy.arange(0, 20e-9, 1e-12)
+    high = numpy.where(time > 10e-9, 1.2, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.together_high(time, high, high, 0.6, 10e-9)
