@@ -6,7 +6,7 @@ CELLS := core bias buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists layout coil check-coil clock blocks hot110 rules test clean
+.PHONY: all netlists layout coil check-coil model clock blocks hot110 rules test clean
 
 all: clock
 
@@ -46,6 +46,13 @@ coil:
 check-coil:
 	$(PYTHON) -m coil check spice/coil.spice
 
+# Verilog-A model; a generic target cpu, because OpenVAF compiles for the host's by default
+model: build/model/oravo_vco.osdi
+
+build/model/oravo_vco.osdi: model/oravo_vco.va
+	@mkdir -p build/model
+	openvaf --target_cpu generic -o $@ $<
+
 # main job: the output clock at the typical corner
 clock: netlists layout
 	signoff sim signoff/oravo.toml clock --corner tt --samples 0
@@ -62,7 +69,7 @@ hot110: netlists layout
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists check-coil layout rules
+test: netlists check-coil layout rules model
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
