@@ -6,7 +6,7 @@ CELLS := core bias buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists layout coil check-coil model clock blocks hot110 rules test clean
+.PHONY: all netlists layout coil check-coil model clock blocks hot110 plots rules test clean
 
 all: clock
 
@@ -64,8 +64,23 @@ blocks: netlists layout
 	done; done
 
 # 110 C estimate on a copy with the varactor well diode bypassed, outside CI
-hot110: netlists layout
+hot110: netlists layout model
 	bash benches/hot110.sh
+
+# Datasheet plots from a signoff run tree and the model's tuning curves, outside CI.
+# A failed curves run is kept going so the other plots are still drawn and the
+# failure lands in doc/plots.rst.
+RUN ?= build/signoff/oravo
+PLOT_CORNERS := tt slow fast_50c
+
+plots: netlists layout model doc/core_layout.png
+	status=0; pids=""; \
+	for corner in $(PLOT_CORNERS); do \
+	  signoff sim signoff/oravo.toml curves --corner $$corner --out build/plots/curves.$$corner & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	$(PYTHON) doc/plots.py $(RUN) --curves build/plots || status=1; \
+	exit $$status
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -21,8 +21,10 @@ case $copy in
 esac
 rm -rf "$copy"
 mkdir -p "$copy/build"
-cp -rp signoff benches spice "$copy/"
+cp -rp signoff benches spice model coil "$copy/"
 cp -rp build/xschem build/extracted build/gds "$copy/build/"
+# the model and pnoise benches need the compiled model, and fail without it
+[ -d build/model ] && cp -rp build/model "$copy/build/"
 cp --parents "$config" "$copy/"
 
 # The patch must tie every varactor of both netlists. One still on vss, or none

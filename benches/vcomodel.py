@@ -215,6 +215,32 @@ def varactor_units(netlist, cell="core"):
     return len(units), units[0]
 
 
+def varactor_substrate(netlist, cell="core"):
+    """Where the core ties its varactors' substrate pin: the well (vtune) or ground."""
+    inside, ties = False, set()
+    for line in joined_lines(Path(netlist).read_text()):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            positional = [word.lower() for word in words if "=" not in word]
+            if positional[-1] == VARACTOR:
+                well, substrate = positional[2], positional[4]
+                if substrate == well:
+                    ties.add("well")
+                elif substrate in ("vss", "0") and "vss" in ports:
+                    ties.add("ground")
+                else:
+                    raise ModelError(f"{netlist}: a varactor of {cell} has its substrate on {substrate}")
+    if len(ties) != 1:
+        raise ModelError(f"{netlist}: the varactors of {cell} tie their substrate to {sorted(ties) or 'nothing'}")
+    return ties.pop()
+
+
 # Fits and describing functions
 
 PHASES = numpy.linspace(0, 2 * math.pi, 512, endpoint=False)
@@ -420,6 +446,7 @@ def coil_block(folder, parameters):
 
 def varactor_block(folder, header, netlist, vtune, parameters):
     count, settings = varactor_units(netlist)
+    substrate = "well" if varactor_substrate(netlist) == "well" else "0"
     voltages = numpy.linspace(SWEEP_LOW, SWEEP_HIGH, SWEEP_POINTS)
 
     # ngspice reads a list with negative numbers as a sum, so each point is written out
@@ -436,7 +463,7 @@ vgate gate 0 dc 0
 vgp gp gate dc 0 ac 0.5
 vgn gn gate dc 0 ac 0.5 180
 vwell well 0 {vtune}
-xvar gn well gp 0 {VARACTOR} {settings}
+xvar gn well gp {substrate} {VARACTOR} {settings}
 .control
 let w = 2*pi*{SWEEP_FREQUENCY}
 {chr(10).join(steps)}

@@ -151,3 +151,17 @@ well-to-substrate diode (dsubw, vj = 0.1 V) gives a NaN capacitance from about
 fast corner is at 110 C, so no circuit change of ours can reach it while the
 varactor is the kit's svaricap. The fast-corner rows are listed in
 signoff/pending with this reason.
+
+Tank loss for the phase-noise estimate
+--------------------------------------
+
+The first pnoise bench took the tank's loss conductance from an .ac with the
+tail off (en low), so that the pairs' negative conductance would not cancel
+it. Without the tail the tank's common mode falls to about 0.10 V, which
+moves the varactors and the pairs' capacitance. In band 3 at tt the tank then
+resonated at 2.460 GHz instead of 2.343 GHz, and it lost the pairs' output
+conductance, which is real loss at bias (4.5 mS and QL 7.5, against 6.07 mS
+and 5.43 with the tail on). The bench now runs a copy of the netlist in which
+each pair's gates are held at their own DC level through 1 H and 1 uF, so the
+bias point stays (the bench checks the supply current) and the pairs give no
+gain at RF.

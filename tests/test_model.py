@@ -180,6 +180,24 @@ def test_varactor_units_are_counted_and_must_match(tmp_path):
         vcomodel.varactor_units(netlist)
 
 
+@pytest.mark.parametrize("pin, tie", [("vss", "ground"), ("vtune", "well")])
+def test_varactor_substrate_follows_the_core(tmp_path, pin, tie):
+    netlist = tmp_path / "cells.spice"
+    unit = "sg13_hv_svaricap w=3.74u l=0.8u Nx=10"
+    netlist.write_text(".subckt core tp tn vtune vss\n"
+                       + "".join(f"XV[{k}] tn vtune tp {pin} {unit}\n" for k in range(2)) + ".ends\n")
+    assert vcomodel.varactor_substrate(netlist) == tie
+
+
+def test_varactor_substrate_must_agree(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    unit = "sg13_hv_svaricap w=3.74u l=0.8u Nx=10"
+    netlist.write_text(".subckt core tp tn vtune vss\n"
+                       f"XV0 tn vtune tp vss {unit}\nXV1 tn vtune tp vtune {unit}\n.ends\n")
+    with pytest.raises(ModelError):
+        vcomodel.varactor_substrate(netlist)
+
+
 def test_stale_or_missing_model_fails(tmp_path, monkeypatch):
     source, osdi = tmp_path / "oravo_vco.va", tmp_path / "oravo_vco.osdi"
     source.write_text("// source\n")
