@@ -7,8 +7,8 @@ each finding below names the bench or run that now covers it. A second set of
 cases (R1 to R3) came from a later reading of the plan and was checked against
 the first-cut schematic. A third set (L1 to L8) came from a reading of the
 first cut's netlists and waveforms and of the plan's layout, hot corner and
-simulation time sections, and is repaired in the drawn-core release. L9
-belongs to the datasheet. Figures quoted here are from the schematic, at the
+simulation time sections, and is repaired in the drawn-core release. L9 is
+answered in the datasheet. Figures quoted here are from the schematic, at the
 corner named, in the run named in the README's results table unless stated.
 
 .. list-table::
@@ -196,11 +196,14 @@ corner named, in the run named in the README's results table unless stated.
      - serious
      - The mismatch samples run only band 0 at vtune_max, the one clock
        point that bounds the duty cycle (the deck runs it alone when the
-       probe device shows a mismatch draw). The planted circuit fault aims
+       probe device shows a mismatch draw). Both planted circuit faults aim
        at tail_headroom_slow, which the short startup bench prints at the
        slow corner. The clean-clone CI run of commit 0fd19fb took 18.7
        minutes on 8 cores and 127 CPU minutes, faults and extraction
-       included. Before that budget was relied on, the two slow-corner
+       included. With the model and pnoise benches and the second circuit
+       fault, the clean-clone CI run of commit 2d2f088 took 25 minutes and
+       about 161 CPU minutes of simulation, with other runs on the machine
+       for part of it. Before that budget was relied on, the two slow-corner
        startup runs (bands 0 and 7) were timed on the extracted core, 153 CPU
        seconds against 149 s on the schematic, run one after the other.
      - CI time and bench times in the README.
@@ -219,3 +222,15 @@ corner named, in the run named in the README's results table unless stated.
      - ``make`` runs the clock bench at tt with ``--samples 0``. It took
        2 min 45 s on one core (the bench's three points in series).
      - README's first command.
+   * - L9
+     - Both outputs rise together for about 5 ns after enable at tt, before
+       the first edges, and a divider downstream can count that as an edge.
+     - minor
+     - No change in the circuit. The clock bench prints how long both
+       outputs stay high together after en (both_high_ns: 7.1 ns at tt,
+       17.9 ns at slow, 4.0 ns at fast_50c) and when the clock becomes valid
+       (settle_ns: 11.9, 28.7 and 5.6 ns), in the clean-clone CI run of
+       commit 2d2f088. The datasheet gives both, explains the cause and
+       asks for the divider to be held in reset for 50 ns after en.
+     - clock bench figures both_high_ns and settle_ns (row clock_settle);
+       doc/datasheet.rst, Enable, start-up and supply current.

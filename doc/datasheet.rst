@@ -1,0 +1,701 @@
+Oravo 2.4 GHz LC VCO
+====================
+
+Oravo is a 2.2 to 2.6 GHz LC voltage-controlled oscillator on IHP SG13G2,
+delivered as hard IP for the clock PLL of a processor. It runs from the same
+1.2 V rail as the logic around it, so it is built to hold its frequency when
+that rail moves. The output is a differential CMOS clock for a divider or a
+phase detector placed next to it.
+
+Design
+------
+
+The core is a complementary cross-coupled pair. An NMOS pair (80u/0.13u)
+crosses directly, so the tank's common mode sits at its gate-source voltage
+and not at the supply. A PMOS pair of the same size crosses through two
+21 um cap_cmim capacitors, with its gates biased from vbp through rppd
+resistors, which leaves the stack enough headroom at 1.14 V and -20 C. The
+PMOS pair's n-well sits on ptail. The pairs are fed by a PMOS tail from the
+bias block.
+
+The tank holds the coil, ten accumulation varactors (sg13_hv_svaricap) with
+their wells on vtune, two fixed cap_cmim capacitors, and a 3-bit binary bank
+of cap_cmim pairs switched by sg13_lv NMOS devices. The coil is not drawn in
+this release. The core brings tp and tn to its top edge for it, and the top
+level (spice/oravo.spice) connects the coil's five-element pi model there
+(2 nH, 3.02 ohm, 20 fF across, 70 fF on tp and 90 fF on tn, Q of 10 at
+2.4 GHz). Every block is sized against that model, including its feedback
+capacitance and its unequal shunt capacitances. The band code selects the
+bank and, with it, the tail current. Band 0 has the bank off and the highest
+frequency, and band 7 has every unit on, the lowest frequency and the
+largest tail current.
+
+The bias block mirrors the 100 uA of ibias into the tail through an rppd and
+cap_cmim filter with a corner near 5 MHz. The filter capacitor is returned to
+vdd, so the tail's source-gate voltage does not follow supply steps. The tail
+is built from long-channel segments, 21 units always on and 1, 2 and 5 units
+switched by the band bits, giving about 2.4 mA in band 0 and 3.3 mA in band 7.
+A PMOS switch in series with the tail drain enables the oscillator, so the
+tail gate and its filter never move with en.
+
+Each tank node drives an AC-coupled inverter that is self-biased at its trip
+point through an rhigh feedback resistor, followed by an output inverter sized
+for 20 fF. While en is low the first inverter is pulled up and the output is
+held low.
+
+The core is drawn (150 x 180 um, common-centroid pairs, symmetric tank) and
+every transistor figure below is taken on its extracted netlist, with the
+bias block and the buffers as schematics.
+
+.. image:: core_layout.png
+   :width: 45%
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Range
+     - Notes
+   * - vdd
+     - supply
+     - 1.14 to 1.26 V
+     - shared with switching logic
+   * - vss
+     - ground
+     - 0 V
+     - also the substrate
+   * - ibias
+     - input
+     - 100 uA, sunk by the integrator
+     - must be present whenever vdd is, enabled or not
+   * - en
+     - input
+     - CMOS
+     - high runs the oscillator, low stops the tail and holds outp and outn low
+   * - band0, band1, band2
+     - input
+     - CMOS
+     - binary band code, 0 is the highest band and 7 the lowest
+   * - vtune
+     - input
+     - 0.2 to 1.0 V
+     - varactor wells, no DC current, frequency rises with vtune
+   * - outp, outn
+     - output
+     - CMOS
+     - differential clock, 20 fF per side
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - supply vdd
+     - 1.14 to 1.26 V
+   * - temperature
+     - -20 to 110 C
+   * - bias current ibias
+     - 100 uA
+   * - tuning voltage vtune
+     - 0.2 to 1.0 V, driven through 1 kohm with 10 pF to vss in every testbench
+   * - load on outp and outn
+     - 20 fF each
+   * - coil
+     - 2 nH differential, Q of 10, five-element pi as above
+
+Where the figures come from
+---------------------------
+
+Every figure on this page is marked with its source:
+
+* E, the extracted layout. The core is simulated from our own netlist with
+  parasitics (``layout/extract.py``, from the drawn GDS), with the bias block
+  and both buffers as schematics, the coil model and the wire loads outside
+  the core. These are transistor-level ngspice runs.
+* S, the schematic. Every block as drawn in xschem, with estimated wire
+  loads in place of the layout.
+* M, the Verilog-A model (``model/oravo_vco.va``), whose parameters come from
+  block runs at the same corner.
+
+Unless stated otherwise, E and M figures come from the ``signoff run`` of
+each configuration that ``.ci/run`` made on a clean clone of commit 2d2f088,
+and S figures from the ``signoff run --only spec`` of commit ebb9f37 on the
+schematics alone, before the core was drawn (README, Results). The plots are
+drawn by ``make plots`` from the same CI run, with the model's tuning curves
+run on commit c47deb8, and doc/plots.rst records what each was drawn from.
+
+The specification's fast corner is ff, 1.26 V and 110 C. It is not
+simulated, because the installed PDK's sg13_hv_svaricap model gives its well
+diode a junction potential that goes through zero near 52.5 C, so every run
+that holds a varactor stops at its first time point. In its place we sign off
+fast_50c (ff, 1.26 V, 50 C, passives bcs), and we give a 110 C estimate
+from a copy of the extracted netlist in which each varactor's substrate is
+tied to its well (``make hot110``, doc/crossings.rst). The copy loses only
+the well junction's capacitance on vtune.
+
+Results at each corner
+----------------------
+
+Each figure is the worst over the runs at that corner, against the
+specification's limit. Own rows of ours are marked so. The 110 C estimate
+for the model and pnoise rows comes from ``make hot110`` with
+``BENCHES="model pnoise"`` on commit c47deb8, and the others from
+``make hot110`` on commit d413d23 (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Source
+     - tt
+     - slow
+     - fast (110 C)
+     - fast_50c
+     - 110 C estimate
+   * - start-up, amplitude within 10 % (ns after en)
+     - at most 200
+     - E
+     - 66.7
+     - 70.3
+     - not simulated
+     - 64.0
+     - 68.8
+   * - start-up, frequency within 0.5 % (ns after en)
+     - at most 200
+     - E
+     - 10.2
+     - 24.8
+     - not simulated
+     - 28.4
+     - 23.4
+   * - lowest frequency reached (GHz)
+     - at most 2.2
+     - E
+     - 2.101
+     - 2.051
+     - not simulated
+     - 2.152
+     - 2.157
+   * - highest frequency reached (GHz)
+     - at least 2.6
+     - E
+     - 2.688
+     - 2.651
+     - not simulated
+     - 2.726
+     - 2.729
+   * - gaps between bands in 2.2 to 2.6 GHz (MHz)
+     - 0
+     - E
+     - 0
+     - 0
+     - not simulated
+     - 0
+     - 0
+   * - differential tank amplitude, least (V peak)
+     - at least 0.6
+     - E
+     - 0.683
+     - 0.681
+     - not simulated
+     - 0.661
+     - 0.611
+   * - supply pushing, largest (MHz/V)
+     - at most 80, stretch 30
+     - E
+     - 13.4
+     - 13.0
+     - not simulated
+     - 12.7
+     - 10.5
+   * - supply current, enabled (mA)
+     - at most 8 at tt
+     - E
+     - 3.13
+     - 2.92
+     - not simulated
+     - 3.34
+     - 
+   * - output swing (% of vdd)
+     - at least 90
+     - E
+     - 103.9
+     - 106.1
+     - not simulated
+     - 102.3
+     - 101.7
+   * - clock valid after en (ns)
+     - at most 200
+     - E
+     - 11.9
+     - 28.7
+     - not simulated
+     - 5.6
+     - 5.3
+   * - duty cycle, 16 mismatch samples (%)
+     - 47 to 53, tt
+     - E
+     - 49.59 to 50.93
+     - 
+     - 
+     - 
+     - 
+   * - buffer self-bias loop phase margin (deg)
+     - at least 60
+     - S
+     - 76.9
+     - 77.0
+     - 78.6
+     - 78.1
+     - 
+   * - phase noise at 1 MHz, estimate (dBc/Hz)
+     - at most -105, stretch -115
+     - M and E
+     - -119.6
+     - -121.1
+     - not simulated
+     - -117.1
+     - -116.6
+   * - model frequency against transistors (%)
+     - at most 1
+     - M and E
+     - 0.195
+     - 0.238
+     - not simulated
+     - 0.131
+     - 0.097
+   * - tail headroom, least source-drain voltage (V), own row
+     - at least 0.15
+     - E
+     - 0.269
+     - 0.155
+     - not simulated
+     - 0.392
+     - 0.422
+   * - core alone, amplitude in bands 0 and 7 (V peak)
+     - at least 0.6
+     - E
+     - 0.756, 0.704
+     - 0.799, 0.704
+     - not simulated
+     - 0.699, 0.680
+     - 
+
+The buffer's loop is simulated on the buffer schematic alone, which holds no
+varactor, so it runs at 110 C as well. The supply current is held to its
+limit at tt only. The other two columns are printed by the same bench. The
+phase noise is an estimate from .noise and Leeson's equation, with the
+signal amplitude from the model, and the model row compares the model with
+the extracted transistors, so both are marked M and E.
+
+Enable, start-up and supply current
+-----------------------------------
+
+The bias block runs whenever vdd and ibias are present, so the tail's gate
+filter is charged and vbp is set before en rises. While en is low the tail's
+series switch is open, each buffer's first inverter is pulled up and both
+outputs are held low. Most of the current drawn while disabled is the vbp
+generator's (four mirror units of ibias/7 into its resistor, about 57 uA).
+
+When en rises the tail current flows at once. The coil's unequal shunt
+capacitances turn the common-mode step into a differential one, so the
+oscillation starts without a kick. Note that both outputs go high together
+as soon as en rises. While disabled, each first inverter's output is pulled
+up to vdd, and its feedback resistor holds its input there too. At enable
+that input must discharge to the inverter's trip point through the feedback
+resistor before the inverter follows the tank, and until then both outputs
+stay high. A divider that counts rising edges can
+take that first step for an edge. We therefore treat the clock as valid from
+the clock settle time in the table below, after which every cycle of both
+outputs swings over 90 % of vdd with a duty cycle within 50 +- 3 %. Holding
+the divider in reset for 50 ns after en covers every corner simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (source E)
+     - tt
+     - slow
+     - fast_50c
+   * - supply current, enabled, band 3 (mA)
+     - 3.13
+     - 2.92
+     - 3.34
+   * - supply current, disabled (uA)
+     - 61.7
+     - 61.1
+     - 62.9
+   * - outp and outn while disabled, highest (mV)
+     - 0.0001
+     - 0.0000
+     - 0.0014
+   * - both outputs high together after en (ns)
+     - 7.1
+     - 17.9
+     - 4.0
+   * - clock valid after en, worst of three clock points (ns)
+     - 11.9
+     - 28.7
+     - 5.6
+   * - frequency within 0.5 % after en, bands 0 and 7 (ns)
+     - 7.4, 10.2
+     - 15.3, 24.8
+     - 27.4, 28.4
+   * - amplitude within 10 % after en, bands 0 and 7 (ns)
+     - 45.2, 66.7
+     - 41.8, 70.3
+     - 47.2, 64.0
+
+The currents exclude the 100 uA that ibias brings in. The enabled current is
+taken over the last 40 ns of a 200 ns run in band 3 at vtune 0.6 V, and the
+disabled current over 2 to 9.5 ns of the same run, before en rises at 10 ns
+(clock bench). The tail current grows with the band code, from about 2.4 mA
+in band 0 to 3.3 mA in band 7 at tt.
+
+.. image:: startup.png
+
+.. image:: clock.png
+
+Tuning
+------
+
+The frequency rises with vtune in every band. Each band covers 4 to 7 % of
+its centre frequency, and neighbouring bands overlap by 1.7 to 3.9 % of
+their frequency, so the range from 2.2 to 2.6 GHz is covered at every corner
+simulated with no gap. The tuning gain falls from band 0 to band 7 because the varactor is a
+smaller share of the tank there. The table gives each band's frequency at
+vtune 0.2 and 1.0 V and the mean tuning gain between them (tune bench,
+source E).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt (GHz)
+     - tt gain (MHz/V)
+     - slow (GHz)
+     - slow gain (MHz/V)
+     - fast_50c (GHz)
+     - fast_50c gain (MHz/V)
+   * - 0
+     - 2.524 to 2.688
+     - 205
+     - 2.498 to 2.651
+     - 191
+     - 2.545 to 2.726
+     - 226
+   * - 1
+     - 2.449 to 2.599
+     - 188
+     - 2.418 to 2.557
+     - 173
+     - 2.477 to 2.644
+     - 208
+   * - 2
+     - 2.377 to 2.514
+     - 172
+     - 2.341 to 2.467
+     - 158
+     - 2.411 to 2.564
+     - 192
+   * - 3
+     - 2.315 to 2.442
+     - 159
+     - 2.275 to 2.391
+     - 145
+     - 2.353 to 2.496
+     - 178
+   * - 4
+     - 2.254 to 2.370
+     - 146
+     - 2.210 to 2.316
+     - 132
+     - 2.296 to 2.427
+     - 164
+   * - 5
+     - 2.200 to 2.308
+     - 136
+     - 2.153 to 2.251
+     - 122
+     - 2.245 to 2.368
+     - 154
+   * - 6
+     - 2.148 to 2.249
+     - 126
+     - 2.099 to 2.190
+     - 114
+     - 2.196 to 2.311
+     - 144
+   * - 7
+     - 2.101 to 2.196
+     - 118
+     - 2.051 to 2.135
+     - 106
+     - 2.152 to 2.260
+     - 135
+
+The gain is not constant across a band. The model's curves below show it
+falling towards vtune 0.2 V, where the varactors approach their largest
+capacitance. The curves are drawn from the Verilog-A model (source M), and
+the circles are the transistor runs at the ends of each band (source E). The
+model's curves pass within 0.23 % of every transistor point.
+
+.. image:: tuning.png
+
+The differential tank amplitude stays between 0.66 and 0.84 V peak over every
+band and tuning end at the corners simulated (tune bench, source E). It is
+smallest in band 7 at vtune 0.2 V.
+
+Supply pushing
+--------------
+
+The frequency falls slightly as vdd rises. The NMOS pair sets the tank's
+common mode, the tail's filter capacitor is returned to vdd and vbp is
+referred to vss, so a supply step lands across the tail and moves the tank
+little. The table gives the magnitude of the change between 1.14 and 1.26 V
+at vtune 0.6 V, from the settled frequency at each supply (push bench,
+source E). The largest, 13.4 MHz/V in band 0 at tt, is within the 30 MHz/V
+stretch goal. The 110 C estimate is at most 10.5 MHz/V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt (MHz/V)
+     - 13.4
+     - 12.5
+     - 11.3
+     - 10.3
+     - 10.2
+     - 9.2
+     - 8.1
+     - 7.2
+   * - slow (MHz/V)
+     - 13.0
+     - 11.0
+     - 8.9
+     - 7.6
+     - 7.2
+     - 6.4
+     - 5.7
+     - 3.5
+   * - fast_50c (MHz/V)
+     - 12.7
+     - 12.3
+     - 11.6
+     - 11.1
+     - 11.1
+     - 10.5
+     - 9.9
+     - 9.3
+
+.. image:: pushing.png
+
+Output clock and duty cycle
+---------------------------
+
+Each output swings from rail to rail into 20 fF. The buffers are
+self-biased at their own trip point, so the duty cycle stays close to 50 %
+without trimming. The clock bench runs band 3 at vtune 0.6 V, band 0 at
+vtune 1.0 V (the fastest clock) and band 7 at vtune 0.2 V (the slowest).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (source E)
+     - tt
+     - slow
+     - fast_50c
+   * - duty cycle, nominal, over outp and outn and the three points (%)
+     - 50.29 to 50.77
+     - 49.51 to 49.78
+     - 50.68 to 51.06
+   * - duty cycle, 16 mismatch samples, band 0 at vtune 1.0 V (%)
+     - 49.59 to 50.93
+     - 
+     - 
+   * - swing, least (% of vdd)
+     - 103.9
+     - 106.1
+     - 102.3
+
+The mismatch samples run with the kit's mismatch models and fixed seeds, at
+tt only, and only at the point that bounds the duty cycle. The swing can
+exceed vdd by a few percent because the output overshoots both rails
+slightly on each edge.
+
+Phase noise
+-----------
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient run, so the phase noise is an estimate from .noise and Leeson's
+equation (pnoise bench). For each band the bench takes:
+
+* the loaded Q, QL = (w0/2) (dB/dw) / G, from an .ac of the whole IP's tank
+  at bias. B is the tank's susceptance with the pairs working, and G its loss
+  conductance from a copy of the netlist in which each pair's gates are held
+  at their DC level, so the pairs give no gain at RF but keep their bias and
+  their output conductance.
+* the noise factor F = S / (4 k T G), where S is the short-circuit noise
+  current density between tp and tn from .noise with the core at bias, at the
+  model's frequency. It is run with ngspice's default solver, because KLU
+  breaks .noise.
+* the signal power Psig = A^2 G / 2, with the differential amplitude A from
+  the Verilog-A model at the same corner.
+
+Leeson's equation without a flicker corner then gives the single-sideband
+noise at 1 MHz offset,
+L = 10 log10( (2 F k T / Psig) (1 + (f0 / (2 QL df))^2) ).
+For example, band 3 at tt has f0 = 2.368 GHz, QL = 5.43, G = 6.07 mS,
+F = 3.32 and A = 0.678 V, so Psig = 1.40 mW and L = -120.3 dBc/Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band (source M and E)
+     - tt (dBc/Hz)
+     - slow (dBc/Hz)
+     - fast_50c (dBc/Hz)
+     - 110 C estimate (dBc/Hz)
+   * - 0
+     - -119.6
+     - -121.1
+     - -117.1
+     - -116.6
+   * - 3
+     - -120.3
+     - -121.6
+     - -118.2
+     - -117.5
+   * - 7
+     - -121.1
+     - -122.3
+     - -119.4
+     - -118.6
+
+QL is 5.0 to 5.9 at tt and F is 3.2 to 3.5 (3.9 to 4.8 at fast_50c). The
+poly resistors on the tank (the PMOS gate resistors and the bank feeds) make
+noise in the .noise run, and the bench fails if any of them is silent. Their
+share of S is 0.3 to 1.1 %. The estimate leaves out the large-signal loss of
+the pairs in triode, the noise that the switching pairs fold in from the tail
+and from 2 f0, and flicker noise, so the real figure will be worse. The
+margin to the -105 dBc/Hz limit is 12.1 dB at its smallest (11.6 dB in the
+110 C estimate).
+
+Behavioural model
+-----------------
+
+``model/oravo_vco.va`` is a Verilog-A module (pins tp, tn, vtune and vdd),
+compiled by OpenVAF in the build (``make model``). It holds:
+
+* the coil's five-element pi, fitted by the coil package to a two-port run
+  of the coil with the straps outside the core,
+* a fixed differential capacitance for each band code,
+* the varactor array as a charge on each side, whose capacitance follows
+  cvmin + (cvmax - cvmin) (1 + tanh((v - vvar0)/vvarslope)) / 2 over the
+  gate-to-well voltage v,
+* the pairs as a differential current -imax tanh(gm v / imax), with a
+  parallel loss gloss,
+* a common-mode term that pulls the tank's common mode to
+  vcm0 + kcm (vdd - vdd0), which moves the varactors' bias, and so the
+  frequency, with the supply.
+
+It uses ddt only. The model bench takes every parameter from block runs at
+the corner it runs (the coil's two-port run, one varactor unit swept over
+its gate-to-well voltage, the core with its bias block and buffers at bias,
+and the same circuit driven by a differential sine at the predicted
+amplitude), writes them with the run that gave each one beside the compiled
+model in its run folder, and prints them in its log. It then runs the model
+and the whole IP as transistors at bands 0, 3 and 7, vtune 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Model (GHz)
+     - Transistors (GHz)
+     - Error (%)
+     - Model amplitude (V)
+     - Transistor amplitude (V)
+   * - tt
+     - 0, 3, 7
+     - 2.6004, 2.3676, 2.1398
+     - 2.5984, 2.3722, 2.1433
+     - +0.08, -0.19, -0.16
+     - 0.712, 0.678, 0.659
+     - 0.752, 0.718, 0.696
+   * - slow
+     - 0, 3, 7
+     - 2.5651, 2.3188, 2.0815
+     - 2.5655, 2.3243, 2.0856
+     - -0.02, -0.24, -0.19
+     - 0.740, 0.687, 0.652
+     - 0.795, 0.739, 0.694
+   * - fast_50c
+     - 0, 3, 7
+     - 2.6326, 2.4198, 2.1994
+     - 2.6302, 2.4199, 2.2023
+     - +0.09, -0.00, -0.13
+     - 0.671, 0.655, 0.649
+     - 0.696, 0.679, 0.674
+
+The frequency agrees within 0.24 % at every corner simulated. The model's
+amplitude reads 3.5 to 7 % low, which makes the phase-noise estimate 0.3 to
+0.6 dB pessimistic. When the band capacitance is taken from the small-signal
+.ac alone, the error grows to 0.6 %, which is why the bench drives the core
+at the oscillation amplitude. The imax that fits the driven core is about
+2.8 times the tail current, because the complementary pair's conductance
+falls more slowly with amplitude than a tail-limited tanh would, so imax is
+an effective value and not the tail current.
+
+Layout
+------
+
+The core is 150 x 180 um (27020 um2) and is mirrored about a vertical axis,
+with tp on the left and tn on the right. From the top down it holds the PMOS
+pair on its ptail plate, the coupling capacitors and gate resistors, the
+varactor row, the band drivers, the bank with the fixed capacitors, and the
+NMOS pair on the vss plate. Each pair is split into four groups in the order
+ABBA with a dummy finger at each end. tp and tn leave at the top edge on two
+straps of TopMetal1 and TopMetal2 for the coil, and substrate ties run round
+the core and along the axis beside the bank switches.
+
+The core passes the PDK's DRC without its density and antenna rules, which
+were not run, and LVS (signoff drc and lvs, the KLayout deck for LVS because
+of the varactor), and our own check of LU.b and the wide-metal spacing
+rules. The extraction adds 131 fF to ground on tp and
+127 fF on tn, and 60 fF between them. Each strap inside the core is 0.040 to
+0.042 ohm, and the ptail and vss paths together 0.38 ohm (layout/README.rst).
+
+.. image:: core_layout.png
+   :width: 60%
+
+Open items
+----------
+
+The rows and parts still open are listed in ``signoff/pending``, which CI
+prints. In this release they are:
+
+* every row at the fast corner (110 C), for the PDK's varactor model, with
+  fast_50c and the 110 C estimate in its place;
+* the core's added capacitance, 131 fF against a layout budget of 100 fF a
+  node, after three layout attempts;
+* the amplitude at two 110 C crossings of the estimate copy, 0.597 and
+  0.598 V against 0.6 V (doc/crossings.rst).

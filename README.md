@@ -17,27 +17,13 @@ Oravo is a 2.2 to 2.6 GHz LC voltage-controlled oscillator on IHP SG13G2, built 
  vss ───────────────┴─────────────────── outp       outn
 ```
 
-The coil is not drawn. It is a five-element pi model (series L and R, feedback capacitance, two unequal shunt capacitances) owned by the Python package in `coil/`, and the core is sized against that model. The core is drawn (`layout/`), and every row is judged on its extracted netlist, with bias and buffers as schematics.
-
-## Ports
-
-| Port | Direction | Range | Notes |
-|---|---|---|---|
-| vdd | supply | 1.14 to 1.26 V | shared with switching logic |
-| vss | ground | 0 V | also the substrate |
-| ibias | input | 100 uA sunk by the bench | present whenever vdd is |
-| en | input | CMOS | high runs the oscillator, low stops the tail and holds both outputs low |
-| band0, band1, band2 | input | CMOS | binary band code, 7 is the lowest band |
-| vtune | input | 0.2 to 1.0 V | varactor wells |
-| outp, outn | output | CMOS | 20 fF per side |
-
 ## Results
 
-Every row is judged on the drawn core's extracted netlist (our own, written by `layout/extract.py` from the GDS), with the bias block and the buffers as schematics, the coil model and the estimated wire loads outside the core. The extracted figures below come from the `signoff run signoff/oravo.toml` that `.ci/run` made on a clean clone of commit 0fd19fb, and each is the worst value over its runs at that corner. The schematic figures beside them come from a `signoff run --only spec` of commit ebb9f37 on the schematics alone, before the core was drawn (CT1 and CT2 at 15.5 um, four devices in the band-2 tail segment), with the push figures measured again from that run's waveforms by the current `benches/measure.py`. The two columns therefore differ by the layout and by the two changes it brought (CT1 and CT2 cut to 13 um, five devices in the band-2 segment, see `doc/failures.rst`), and `doc/layout_cost.rst` sets them side by side with the parasitics.
+Every transistor row is judged on the drawn core's extracted netlist (our own, written by `layout/extract.py` from the GDS), with the bias block and the buffers as schematics and the coil model and wire loads outside the core. The extracted (E) and model (M) figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 2d2f088, and each is the worst over its runs at that corner. The schematic (S) figures come from a `signoff run --only spec` of commit ebb9f37 on the schematics alone, before the core was drawn (CT1 and CT2 at 15.5 um, four devices in the band-2 tail segment), with the push figures measured again from that run's waveforms by the current `benches/measure.py`. `doc/layout_cost.rst` sets the S and E columns side by side with the parasitics.
 
-The fast corner of the specification (ff, 1.26 V, 110 C) cannot be simulated, because the kit's svaricap model gives a NaN capacitance above about 52.5 C and every run with the varactor stops at its first time point. The fast-corner rows are listed in `signoff/pending`, and fast_50c (ff, 1.26 V, 50 C, bcs) stands in. The 110 C column is an estimate from `make hot110` on commit d413d23, which runs the extracted core on a copy whose varactor substrate pins are tied to their wells (`doc/crossings.rst`). The sign-off verdict is SIGNOFF OPEN for both configurations.
+The fast corner (ff, 1.26 V, 110 C) cannot be simulated, because the PDK's svaricap model gives a NaN capacitance above about 52.5 C and every run with the varactor stops at its first time point. Its rows are listed in `signoff/pending`, and fast_50c (ff, 1.26 V, 50 C, bcs) stands in. The 110 C column is an estimate from `make hot110`, which runs the extracted core on a copy whose varactor substrate pins are tied to their wells (`doc/crossings.rst`), on commit d413d23, and for the model and pnoise rows on commit c47deb8. The sign-off verdict is SIGNOFF OPEN for both configurations.
 
-| Row | Limit | tt schematic | tt extracted | slow schematic | slow extracted | fast_50c schematic | fast_50c extracted | fast 110 C estimate |
+| Row | Limit | tt S | tt E | slow S | slow E | fast_50c S | fast_50c E | fast 110 C estimate |
 |---|---|---|---|---|---|---|---|---|
 | startup_amplitude (ns) | at most 200 | 64.0 | 66.7 | 65.9 | 70.3 | 61.2 | 64.0 | 68.8 |
 | startup_frequency (ns) | at most 200 | 10.3 | 10.2 | 19.3 | 24.8 | 32.3 | 28.4 | 23.4 |
@@ -52,39 +38,72 @@ The fast corner of the specification (ff, 1.26 V, 110 C) cannot be simulated, be
 | clock_settle (ns) | at most 200 | 11.7 | 11.9 | 28.6 | 28.7 | 5.2 | 5.6 | 5.3 |
 | duty_mismatch (%) | 47 to 53, 16 samples at tt | 49.43 to 50.78 | 49.59 to 50.93 | | | | | |
 | buffer_stability (deg) | at least 60 | 76.9 | 76.9 | 77.0 | 77.0 | 78.1 | 78.1 | 78.6 |
+| phase_noise (dBc/Hz), estimate from .noise and Leeson's equation, M and E | at most -105, stretch -115 | | -119.6 | | -121.1 | | -117.1 | -116.6 |
+| model_frequency (%), M against E | at most 1 | | 0.195 | | 0.238 | | 0.131 | 0.097 |
 | tail_headroom (V), own row | at least 0.15 | 0.276 | 0.269 | 0.163 | 0.155 | 0.396 | 0.392 | 0.422 |
 | tail_headroom_slow (V), own row | at least 0.15, slow only | | | 0.163 | 0.155 | | | |
-| phase_noise, model_frequency | | not built | | | | | | |
 
-The drawn core alone is judged by `signoff/oravo_core.toml`, whose row core_amplitude (at least 0.6 V in bands 0 and 7) runs the core_tank bench: the extracted core loaded by the coil model, the straps outside the core and both buffers, with its tail fed by the bias block. In that CI run it gave 0.756 and 0.704 V at tt, 0.799 and 0.704 V at slow and 0.699 and 0.680 V at fast_50c (bands 0 and 7). The core passes signoff's drc, lvs and pex, and our own LU.b and wide-metal spacing script (`make rules`). The extraction adds 131 fF to ground on tp and 127 fF on tn, over the 100 fF budget, and 60 fF between them. Each strap inside the core is 0.040 to 0.042 ohm and the ptail and vss paths together 0.38 ohm (`layout/README.rst`).
+The phase noise and the model were first built on the drawn core, so they have no schematic column. The phase-noise figure is the worst of bands 0, 3 and 7, and takes its signal amplitude from the model. The buffer's loop runs on the buffer schematic alone, which holds no varactor, so its fast column is a real 110 C run (78.6 deg).
 
-At tt in band 3 with vtune at 0.6 V, the clock bench gives 2.372 GHz with a differential tank amplitude of 0.718 V peak, and the whole IP draws 3.13 mA. The nominal duty cycle over the bench's three clock points is 50.8% at tt, 49.5% at slow and 51.1% at fast_50c at its furthest from 50%, and the 16 mismatch samples (band 0 at vtune_max) lie between 49.6% and 50.9%.
+The drawn core alone is judged by `signoff/oravo_core.toml`, whose row core_amplitude (at least 0.6 V in bands 0 and 7) runs the core_tank bench: the extracted core loaded by the coil model, the straps outside the core and both buffers, with its tail fed by the bias block. It gave 0.756 and 0.704 V at tt, 0.799 and 0.704 V at slow and 0.699 and 0.680 V at fast_50c (bands 0 and 7). The core passes signoff's drc, lvs and pex, and our own LU.b and wide-metal spacing script (`make rules`). The extraction adds 131 fF to ground on tp and 127 fF on tn, over the 100 fF budget, and 60 fF between them.
 
-That `.ci/run` took 18.7 minutes on 8 cores and 127 CPU minutes, against a budget of 220. Summed over their runs in that CI run, with the cores shared, the benches took:
+At tt in band 3 with vtune at 0.6 V, the clock bench gives 2.372 GHz with a differential tank amplitude of 0.718 V peak, and the whole IP draws 3.13 mA enabled and 61.7 uA disabled. The datasheet, `doc/datasheet.rst`, gives the figures by band and corner, start-up and the state of the outputs, the phase-noise method and the model, with plots drawn by `make plots`.
+
+### Planted faults
+
+Each is a patch that signoff applies to a copy, and each was caught in that CI run.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/narrow_vbp_resistor.patch` | the vbp resistor drawn 1 um wide instead of 2 um | tail_headroom_slow |
+| `tests/faults/inverted_band2_switch.patch` | the band-2 tail segment's switch gate on band2 instead of band2_n | tail_headroom_slow (0.104 V in band 0) |
+| `tests/faults/short_outer_bank_capacitor.patch` | an outer bank capacitor shorted in the layout | lvs (signoff/oravo_core.toml) |
+
+The band-2 switch fault also moves the model. The model bench on a copy of commit 2d2f088 with the patch applied, at the slow corner, gave a tail current of 2.76 mA in band 0 (2.26 mA without the fault) and 2.56 mA in band 7 (3.06 mA), a fitted pair limit imax of 5.96 and 5.64 mA (5.16 and 6.41 mA), and a model amplitude of 0.839 and 0.566 V (0.740 and 0.652 V).
+
+### Time
+
+That `.ci/run` took 25 minutes on 8 cores, about 161 CPU minutes of simulation against a budget of 220, while other runs shared the machine for part of it. Summed over their runs in that CI run, the benches took:
 
 | Bench | Runs | CPU minutes | Longest run (min) |
 |---|---|---|---|
-| tune | 4 corners, 16 transients each | 40.7 | 13.7 (slow) |
-| push | 32 | 40.9 | 1.9 |
-| clock | 4 corners and 16 mismatch samples | 29.7 | 3.5 |
-| startup | 8 | 9.1 | 1.5 |
-| core_tank | 8 | 4.8 | 0.8 |
-| planted faults | 2 startup runs and one layout rebuild with lvs | 2.3 and 0.3 | 1.2 |
+| push | 32 | 43.2 | 2.1 |
+| tune | 4 corners, 16 transients each | 41.2 | 13.7 (slow) |
+| clock | 4 corners and 16 mismatch samples | 27.4 | 3.2 |
+| model | 4 | 18.2 | 6.1 |
+| pnoise | 4 | 9.7 | 3.4 |
+| startup | 8 | 9.1 | 1.6 |
+| core_tank | 8 | 6.0 | 1.1 |
+| planted faults | 2 + 2 startup runs, and one layout rebuild with lvs | 5.8 | 1.6 |
 | bufloop | 4 | under 0.1 | |
 
-The fast-corner runs stop at their first time point, so they take almost nothing. `make` itself (the clock bench at tt without samples) took 2 min 45 s on one core on the schematic. The block benches behind the design review (bias, varactor C-V, tank capacitance) are run by `make blocks`, and their figures are in `doc/capacitance.rst`.
+The fast-corner runs stop at their first time point, so they take almost nothing. `make` itself (the clock bench at tt without samples) took about 3 minutes on one core.
 
-Open items are listed in `signoff/pending`, which CI prints: the fast-corner rows, the Verilog-A model and the phase-noise bench, the core's capacitance budget, the amplitude at the two 110 C crossings and the model's planted fault. Design failures met so far are in `doc/failures.rst`, the design review table with the test that covers each finding is in `doc/design_review.rst`, and the hot corner estimate and the crossings are in `doc/crossings.rst`.
+Open items are listed in `signoff/pending`, which CI prints: the fast-corner rows, the core's capacitance budget and the amplitude at the two 110 C crossings. Design failures met so far are in `doc/failures.rst`, the design review table with the test that covers each finding is in `doc/design_review.rst`, and the hot corner estimate and the crossings are in `doc/crossings.rst`.
+
+The coil is not drawn. It is a five-element pi model (series L and R, feedback capacitance, two unequal shunt capacitances) owned by the Python package in `coil/`, and the core is sized against that model. The core is drawn (`layout/`), and every row is judged on its extracted netlist, with bias and buffers as schematics.
+
+## Ports
+
+| Port | Direction | Range | Notes |
+|---|---|---|---|
+| vdd | supply | 1.14 to 1.26 V | shared with switching logic |
+| vss | ground | 0 V | also the substrate |
+| ibias | input | 100 uA sunk by the bench | present whenever vdd is |
+| en | input | CMOS | high runs the oscillator, low stops the tail and holds both outputs low |
+| band0, band1, band2 | input | CMOS | binary band code, 7 is the lowest band |
+| vtune | input | 0.2 to 1.0 V | varactor wells |
+| outp, outn | output | CMOS | 20 fF per side |
 
 ## Tools
 
-The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The other tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic 8.3, KLayout 0.30, GNU make and Python 3.11 with the pinned packages of `requirements.txt` (numpy, scipy, scikit-rf, klayout, pytest and their dependencies). Every package named there is served by the registry, so no substitute was needed.
+The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The other tools are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), xschem, Magic 8.3, KLayout 0.30, OpenVAF (for the Verilog-A model), GNU make and Python 3.11 with the pinned packages of `requirements.txt` (numpy, scipy, scikit-rf, klayout, matplotlib, pytest and their dependencies). Every package named there is served by the registry, so no substitute was needed.
 
 ## Use
 
 `make` netlists the schematics, draws and extracts the core, and runs the main job, the clock bench at the typical corner without mismatch samples. It prints the tank frequency (f_ghz), its amplitude (amp_vpk), the supply current (idd_ma) and the output clock's swing, settle time and duty cycle.
 
-`make test` runs the Python tests, the own layout rule script on the core (`make rules`) and then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what is missing and calls `make test`, then prints `signoff/pending`.
+`make test` compiles the Verilog-A model, runs the Python tests, the own layout rule script on the core (`make rules`) and then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what is missing and calls `make test`, then prints `signoff/pending`.
 
 Other targets:
 
@@ -93,7 +112,9 @@ Other targets:
 | `make layout` | builds `build/gds/core.gds` from `layout/core.tcl` and writes the core's extracted netlist, printing the layout budget figures |
 | `make rules` | checks LU.b and the wide-metal spacing rules on the core (`layout/rules.py`) |
 | `make doc/core_layout.png` | draws the layout picture |
-| `make hot110` | runs every bench once at the fast corner (110 C) on a copy with the varactor well diode bypassed, outside CI (`doc/crossings.rst`) |
+| `make model` | compiles `model/oravo_vco.va` with OpenVAF into `build/model/oravo_vco.osdi` |
+| `make hot110` | runs the benches once at the fast corner (110 C) on a copy with the varactor well diode bypassed, outside CI (`doc/crossings.rst`); `BENCHES="model pnoise"` picks benches |
+| `make plots` | runs the model's tuning curves at tt, slow and fast_50c into `build/plots/`, draws the datasheet plots in `doc/` from the run tree `RUN` (default `build/signoff/oravo`) and records in `doc/plots.rst` what each was drawn from, outside CI |
 | `make blocks` | runs the block benches (bias, varactor C-V, tank capacitance) at tt, slow and fast_50c |
 | `make coil`, `make check-coil` | rewrites `spice/coil.spice` from the coil model, or fails if the committed file differs |
 
@@ -104,8 +125,9 @@ Other targets:
 | xschem/ | leaf schematics and symbols: core, bias, buffer |
 | spice/ | hand-written top level, the generated coil subcircuit, estimated wire loads outside the core |
 | layout/ | the Magic script that draws the core, its KLayout steps, the extraction script, the picture script and the own rule script |
-| benches/ | ngspice decks, their shared fixture, and the post-processing of cycle figures |
+| benches/ | ngspice decks, their shared fixture, the post-processing of cycle figures, and the command benches for the buffer loop, the model and the phase-noise estimate |
+| model/ | the Verilog-A model of the oscillator |
 | coil/ | the coil package: pi model, two-port simulation through 50 ohm ports, S to Y, fit, Touchstone reader |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | tank capacitance budget, cost of the layout, design review table, design failures, hot corner estimate and crossings, layout picture |
+| doc/ | datasheet and its plots with their script and record, tank capacitance budget, cost of the layout, design review table, design failures, hot corner estimate and crossings |
 | tests/ | pytest tests; cases/ holds inputs written here, faults/ the planted faults that signoff applies to a copy |
