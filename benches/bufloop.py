@@ -234,12 +234,12 @@ quit
 """
 
 
-def spiceinit():
+def spiceinit(settings=()):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise BenchError("PDK_ROOT is not set")
     osdi = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", *settings]
     for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
         path = os.path.join(osdi, model + ".osdi")
         if not os.path.exists(path):

@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+import bufloop
 from bufloop import device, extract_subckt, join_continuations
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -335,20 +336,6 @@ quit
 
 # Simulation
 
-def spiceinit():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set")
-    osdi = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
-        path = os.path.join(osdi, model + ".osdi")
-        if not os.path.exists(path):
-            raise BenchError(f"missing {path}")
-        lines.append(f"osdi {path}")
-    return "\n".join(lines) + "\n"
-
-
 def run_deck(folder, name, text, outputs):
     for output in outputs:
         if os.path.exists(os.path.join(folder, output)):
@@ -417,7 +404,7 @@ def measure_band(folder, header, netlist, corner, band):
     band_folder = os.path.join(folder, f"band{band}")
     os.makedirs(band_folder, exist_ok=True)
     with open(os.path.join(band_folder, ".spiceinit"), "w") as handle:
-        handle.write(spiceinit())
+        handle.write(bufloop.spiceinit(["set numdgt=10"]))
     frozen = os.path.join(band_folder, "frozen.spice")
     with open(frozen, "w") as handle:
         handle.write("* core pairs without gain, written by benches/pnoise.py\n" + frozen_core(cells))
@@ -491,7 +478,7 @@ def main():
                 print(f"band{band}_{name} = {value:.4f}")
             figures[band] = result["l1m_dbc"]
         band, worst = worst_band(figures)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, bufloop.BenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"pnoise: {error}", file=sys.stderr)
         if corner["temp"] > VARACTOR_MAX_C:
             print(f"pnoise: at {corner['temp']:g} C the kit's sg13_hv_svaricap cannot be simulated "

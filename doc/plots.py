@@ -83,10 +83,10 @@ def read_figures(path):
     return figures
 
 
-def figure(figures, name, path):
-    if name not in figures:
-        raise PlotError(f"{path}: no figure {name}")
-    return figures[name]
+def lookup(values, name, path, kind="figure"):
+    if name not in values:
+        raise PlotError(f"{path}: no {kind} {name}")
+    return values[name]
 
 
 def deck_parameters(path):
@@ -100,12 +100,6 @@ def deck_parameters(path):
         if match:
             parameters[match.group(1)] = float(match.group(2))
     return parameters
-
-
-def parameter(parameters, name, path):
-    if name not in parameters:
-        raise PlotError(f"{path}: no .param {name}")
-    return parameters[name]
 
 
 def read_curves(path):
@@ -166,7 +160,7 @@ def push_figures(tree, corner):
     result = []
     for band in BANDS:
         path = run_folder(tree, "push", corner, band) / "post.log"
-        result.append(figure(read_figures(path), "kvdd_mhz_per_v", path))
+        result.append(lookup(read_figures(path), "kvdd_mhz_per_v", path))
     return result
 
 
@@ -323,7 +317,7 @@ def plot_pushing(tree, png):
     result.notes.append("transistor runs with " + netlist_note(folders))
     result.sources = [folder_pattern("push", list(series), BANDS)]
     deck = run_folder(tree, "push", CORNERS[0], BANDS[0]) / "run.sp"
-    supplies = [parameter(deck_parameters(deck), name, deck) for name in ("vdd_min", "vdd_max")]
+    supplies = [lookup(deck_parameters(deck), name, deck, ".param") for name in ("vdd_min", "vdd_max")]
     if HOT not in series:
         result.notes.append(hot_note(tree, "push", BANDS))
 
@@ -351,7 +345,7 @@ def plot_clock(tree, png, settled_cycles=5):
             "settled: every later cycle of both outputs swings over 90 % of vdd with duty within 50 \u00b1 3 %",
         ],
     )
-    vdd = parameter(deck_parameters(folder / "run.sp"), "vdd", folder / "run.sp")
+    vdd = lookup(deck_parameters(folder / "run.sp"), "vdd", folder / "run.sp", ".param")
     data = measure.read_wrdata(path)
     time = measure.column(data, "time", path)
     sides = {side: measure.column(data, f"v({side})", path) for side in ("outp", "outn")}
@@ -415,9 +409,9 @@ def plot_tuning(tree, curves_root, png):
             curves = read_curves(path)
             figures = read_figures(folder / "post.log")
             parameters = deck_parameters(folder / "run.sp")
-            ends = [parameter(parameters, name, folder / "run.sp") for name in ("vtune_min", "vtune_max")]
+            ends = [lookup(parameters, name, folder / "run.sp", ".param") for name in ("vtune_min", "vtune_max")]
             points = {
-                band: [figure(figures, f"f_b{band}_{end}_ghz", folder / "post.log") for end in ("min", "max")]
+                band: [lookup(figures, f"f_b{band}_{end}_ghz", folder / "post.log") for end in ("min", "max")]
                 for band in BANDS
             }
         except PlotError as error:

@@ -105,7 +105,7 @@ def test_garbled_figures_fail(tmp_path, text, message):
 def test_absent_figure_fails(tmp_path):
     (tmp_path / "post.log").write_text("f_low_ghz = 2.4\n")
     with pytest.raises(plots.PlotError, match="no figure kvdd_mhz_per_v"):
-        plots.figure(plots.read_figures(tmp_path / "post.log"), "kvdd_mhz_per_v", tmp_path / "post.log")
+        plots.lookup(plots.read_figures(tmp_path / "post.log"), "kvdd_mhz_per_v", tmp_path / "post.log")
 
 
 def test_cell_netlists(tmp_path):
