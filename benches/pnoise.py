@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 import bufloop
+import vcomodel
 from bufloop import device, extract_subckt, join_continuations
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -375,28 +376,23 @@ def bias_point(path):
     return tp, -supply
 
 
-def model_point(folder, header, netlist, band, vtune, vdd):
-    """Differential amplitude and frequency from the Verilog-A model at this corner."""
+def model_points(folder, header, netlist, vtune, vdd):
+    """Differential amplitude and frequency of each band from the Verilog-A model at this corner."""
     try:
-        import vcomodel
-    except ImportError as error:
-        raise BenchError(f"the model bench is not available ({error})") from None
-    try:
-        point = vcomodel.model_point(folder, header, netlist, band, vtune, vdd)
-    except Exception as error:
-        raise BenchError(f"the model failed at band {band}: {type(error).__name__}: {error}") from None
-    try:
-        amp = float(point["amp_vpk"])
-        freq = float(point["f_hz"]) if "f_hz" in point else float(point["f_ghz"]) * 1e9
-    except (KeyError, TypeError, ValueError) as error:
-        raise BenchError(f"the model returned no amplitude or frequency ({error})") from None
-    if not (math.isfinite(amp) and math.isfinite(freq) and amp > 0 and freq > 0):
-        raise BenchError(f"the model gives amplitude {amp} V and frequency {freq} Hz")
-    return amp, freq
+        points, _ = vcomodel.model_points(folder, header, netlist, BANDS, vtune, vdd)
+    except vcomodel.ModelError as error:
+        raise BenchError(f"the model failed: {error}") from None
+    result = {}
+    for band in BANDS:
+        amp, freq = points[band]["amp_vpk"], points[band]["f_ghz"] * 1e9
+        if not (math.isfinite(amp) and math.isfinite(freq) and amp > 0 and freq > 0):
+            raise BenchError(f"the model gives amplitude {amp} V and frequency {freq} Hz in band {band}")
+        result[band] = (amp, freq)
+    return result
 
 
-def measure_band(folder, header, netlist, corner, band):
-    """Every figure of one band code."""
+def measure_band(folder, header, netlist, corner, band, amp, f_model):
+    """Every figure of one band code, with the model's amplitude and frequency there."""
     top, core = top_level(band, corner["vdd"], corner["vtune"], corner["ibias"], corner["cload"])
     with open(netlist) as handle:
         cells = handle.read()
@@ -408,10 +404,6 @@ def measure_band(folder, header, netlist, corner, band):
     frozen = os.path.join(band_folder, "frozen.spice")
     with open(frozen, "w") as handle:
         handle.write("* core pairs without gain, written by benches/pnoise.py\n" + frozen_core(cells))
-
-    model_folder = os.path.join(band_folder, "model")
-    os.makedirs(model_folder, exist_ok=True)
-    amp, f_model = model_point(model_folder, header, netlist, band, corner["vtune"], corner["vdd"])
 
     # tank at bias: susceptance with the pairs, loss without their gain
     run_deck(band_folder, "tank", admittance_deck(header, netlist, top, "tank"),
@@ -472,8 +464,9 @@ def main():
         print(f"pnoise: {line}")
     figures = {}
     try:
+        model = model_points(os.path.join(folder, "model"), header, netlist, corner["vtune"], corner["vdd"])
         for band in BANDS:
-            result = measure_band(folder, header, netlist, corner, band)
+            result = measure_band(folder, header, netlist, corner, band, *model[band])
             for name, value in result.items():
                 print(f"band{band}_{name} = {value:.4f}")
             figures[band] = result["l1m_dbc"]

@@ -761,11 +761,20 @@ def write_parameters(folder, parameters):
     return path
 
 
-def model_point(folder, header, netlist, band, vtune, vdd):
-    """Amplitude and frequency of the model at one band code, vtune and supply, at the corner of header.
+def model_points(folder, header, netlist, bands, vtune, vdd):
+    """Amplitude and frequency of the model at each band code, at one vtune and supply, at the corner of header.
 
-    Every parameter is extracted again in folder from block runs at that corner."""
-    parameters = extract(folder, header, netlist, [band], vdd=vdd)
+    Every parameter is extracted in folder from block runs at that corner, once for all the bands."""
+    parameters = extract(folder, header, netlist, list(bands), vdd=vdd)
     write_parameters(folder, parameters)
-    figures = model_run(folder, parameters, band, vtune, vdd)
-    return {"f_ghz": figures["f_ghz"], "amp_vpk": figures["amp_vpk"], "parameters": dict(parameters.values)}
+    points = {}
+    for band in bands:
+        figures = model_run(folder, parameters, band, vtune, vdd)
+        points[band] = {"f_ghz": figures["f_ghz"], "amp_vpk": figures["amp_vpk"]}
+    return points, dict(parameters.values)
+
+
+def model_point(folder, header, netlist, band, vtune, vdd):
+    """The same at one band code."""
+    points, values = model_points(folder, header, netlist, [band], vtune, vdd)
+    return {**points[band], "parameters": values}
