@@ -6,7 +6,7 @@ CELLS := core bias buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists layout coil check-coil model clock blocks hot110 plots rules test clean
+.PHONY: all netlists layout coil check-coil model clock blocks hot110 crossings plots rules test clean
 
 all: clock
 
@@ -59,13 +59,18 @@ clock: netlists layout
 
 # block benches for the design review, not run by signoff run because no row reads them
 blocks: netlists layout
-	for bench in bias cv tank; do for corner in tt slow fast_50c; do \
+	for bench in bias cv tank loss headroom; do for corner in tt slow fast_50c; do \
 	  signoff sim signoff/oravo.toml $$bench --corner $$corner --out build/blocks/$$bench.$$corner || exit 1; \
 	done; done
 
 # 110 C estimate on a copy with the varactor well diode bypassed, outside CI
 hot110: netlists layout model
 	bash benches/hot110.sh
+
+# Each block's shortest bench at every crossing of process, supply, temperature
+# and passives, the 110 C ones in the copy that hot110 uses, outside CI
+crossings: netlists layout model
+	bash benches/crossings.sh
 
 # Datasheet plots from a signoff run tree and the model's tuning curves, outside CI.
 # A failed curves run is kept going so the other plots are still drawn and the
@@ -84,9 +89,15 @@ plots: netlists layout model doc/core_layout.png
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Each run tree gets the commit it was run from, with any tracked file that differs,
+# so the datasheet's figures and plots can name it.
 test: netlists check-coil layout rules model
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do \
+	  signoff run $$config || exit 1; \
+	  tree=build/signoff/$$(basename $$config .toml); \
+	  { git rev-parse HEAD && git status --porcelain --untracked-files=no; } > $$tree/commit.txt || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -11,8 +11,10 @@ Oravo output clock from enable, band 3 at mid tuning and both ends of the range
 * the duty cycle (band 0 at vtune_max) and the nominal run runs all three.
 xmmprobe 0 0 0 0 sg13_lv_nmos w=1u l=1u
 
+* Band 3 runs until its tank amplitude has settled. The other points and the
+* mismatch samples give only the clock's figures, so they stop at 200 ns.
 .save v(outp) v(outn) v(xdut.tp) v(xdut.tn) i(vsup) v(ibias)
-.tran 4p 200n 0 4p
+.tran 4p 275n 0 4p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -21,13 +23,13 @@ if sample
   alterparam band = 0
   alterparam vt = $&vtmax
   reset
-  run
+  tran 4p 200n 0 4p
   wrdata clock_b0_max.dat v(outp) v(outn) v(xdut.tp) v(xdut.tn)
 else
   run
   wrdata clock_b3_mid.dat v(outp) v(outn) v(xdut.tp) v(xdut.tn)
   * supply current over the last 40 ns, less the bench's bias current
-  meas tran isup avg i(vsup) from=160n to=200n
+  meas tran isup avg i(vsup) from=235n to=275n
   let idd_ma = (-isup - ibiasv)*1e3
   echo "idd_ma = $&idd_ma"
 
@@ -43,13 +45,13 @@ else
   alterparam band = 0
   alterparam vt = $&vtmax
   reset
-  run
+  tran 4p 200n 0 4p
   wrdata clock_b0_max.dat v(outp) v(outn) v(xdut.tp) v(xdut.tn)
   destroy all
   alterparam band = 7
   alterparam vt = $&vtmin
   reset
-  run
+  tran 4p 200n 0 4p
   wrdata clock_b7_min.dat v(outp) v(outn)
 end
 .endc

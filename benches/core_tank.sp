@@ -7,7 +7,7 @@ Oravo core tank amplitude, loaded by the coil, straps and buffers, tail fed by t
 .include build/xschem/buffer.spice
 
 .save v(xdut.tp) v(xdut.tn)
-.tran 4p 160n 0 4p
+.tran 4p 275n 0 4p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -11,6 +11,12 @@ from scipy.optimize import curve_fit
 
 SETTLE_CYCLES = 40
 
+# Largest change of the mean per-cycle peak between the last two windows of
+# SETTLE_CYCLES cycles that an amplitude figure may show. The tail's bias
+# recovers from enable with 35 to 45 ns, so the figure still lies about twice
+# its drift from the final value, under 2.5 mV at this bound.
+AMP_DRIFT_BOUND = 1e-3
+
 
 class MeasureError(Exception):
     pass
@@ -78,6 +84,22 @@ def final(values, count=SETTLE_CYCLES):
     if len(values) < count:
         raise MeasureError(f"only {len(values)} cycles, the final value needs {count}")
     return float(numpy.mean(values[-count:]))
+
+
+def amplitude_drift(peak, count=SETTLE_CYCLES):
+    """Mean peak of the last count cycles less that of the count cycles before them."""
+    if len(peak) < 2 * count:
+        raise MeasureError(f"only {len(peak)} cycles, the amplitude's settling check needs {2 * count}")
+    return float(numpy.mean(peak[-count:]) - numpy.mean(peak[-2 * count:-count]))
+
+
+def settled_amplitude(peak, bound=AMP_DRIFT_BOUND, count=SETTLE_CYCLES):
+    """Final amplitude and its drift, refused while the amplitude still moves by more than bound."""
+    drift = amplitude_drift(peak, count)
+    if not abs(drift) <= bound:
+        raise MeasureError(f"the amplitude has not settled: its mean peak moved {drift * 1e3:+.3f} mV "
+                           f"over the last {count} cycles, more than {bound * 1e3:g} mV")
+    return final(peak, count), drift
 
 
 def settle_time(ends, values, target, bound, start, stop):
@@ -168,17 +190,22 @@ def window(time, value, count=SETTLE_CYCLES, level=None):
 
 
 def tank(path, enable):
-    """Settle times, final frequency and amplitude of the differential tank voltage."""
+    """Settle times, final frequency, settled amplitude and its drift of the differential tank voltage."""
     data = read_wrdata(path)
     time = column(data, "time", path)
     vdiff = column(data, "v(xdut.tp)", path) - column(data, "v(xdut.tn)", path)
-    starts, ends, frequency, peak = cycles(time, vdiff)
-    f_final, a_final = final(frequency), final(peak)
+    try:
+        starts, ends, frequency, peak = cycles(time, vdiff)
+        f_final = final(frequency)
+        a_final, drift = settled_amplitude(peak)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
     return {
         "freq_settle_ns": settle_time(ends, frequency, f_final, 0.005, enable, time[-1]) * 1e9,
         "amp_settle_ns": settle_time(ends, peak, a_final, 0.10, enable, time[-1]) * 1e9,
         "f_ghz": mean_frequency(time, vdiff) * 1e-9,
         "amp_vpk": a_final,
+        "amp_drift_mv": drift * 1e3,
     }, data
 
 
@@ -212,7 +239,7 @@ def emit(name, value):
 def run_startup(folder, enable):
     path = folder / "startup.dat"
     figures, data = tank(path, enable)
-    for name in ("amp_settle_ns", "freq_settle_ns", "f_ghz", "amp_vpk"):
+    for name in ("amp_settle_ns", "freq_settle_ns", "f_ghz", "amp_vpk", "amp_drift_mv"):
         emit(name, figures[name])
     after = enable + max(figures["amp_settle_ns"], figures["freq_settle_ns"]) * 1e-9
     vsd = column(data, "v(vdd)", path) - column(data, "v(xdut.xbias.tdrain)", path)
@@ -222,7 +249,7 @@ def run_startup(folder, enable):
 
 def run_core_tank(folder, enable):
     figures, _ = tank(folder / "core_tank.dat", enable)
-    for name in ("amp_settle_ns", "f_ghz", "amp_vpk"):
+    for name in ("amp_settle_ns", "f_ghz", "amp_vpk", "amp_drift_mv"):
         emit(name, figures[name])
 
 
@@ -235,14 +262,19 @@ def run_tune(folder, bands, enable, low=2.2e9, high=2.6e9):
             figures, _ = tank(path, enable)
             emit(f"f_b{band}_{end}_ghz", figures["f_ghz"])
             emit(f"amp_b{band}_{end}_vpk", figures["amp_vpk"])
+            emit(f"amp_b{band}_{end}_drift_mv", figures["amp_drift_mv"])
             pair.append(figures["f_ghz"] * 1e9)
-            amplitudes.append(figures["amp_vpk"])
+            amplitudes.append((figures["amp_vpk"], figures["amp_drift_mv"]))
         ranges.append(tuple(pair))
         frequencies.extend(pair)
     emit("f_min_ghz", min(frequencies) * 1e-9)
     emit("f_max_ghz", max(frequencies) * 1e-9)
     emit("uncovered_mhz", uncovered(ranges, low, high) * 1e-6)
-    emit("amp_vpk", min(amplitudes))
+
+    # the least amplitude, with the drift of the point that gave it
+    least, drift = min(amplitudes)
+    emit("amp_vpk", least)
+    emit("amp_drift_mv", drift)
 
 
 def settled_frequency(starts, frequency, begin):
@@ -281,10 +313,13 @@ def settled_frequency(starts, frequency, begin):
 
 
 def run_push(folder, enable, vdd_low, vdd_high, begin=40e-9):
+    """Pushing from the settled frequencies at both supplies.
+
+    The runs end before the amplitude has settled, so the bench prints no amplitude."""
     finals = {}
     for end in ("low", "high"):
         path = folder / f"push_{end}.dat"
-        figures, data = tank(path, enable)
+        data = read_wrdata(path)
         time = column(data, "time", path)
         vdiff = column(data, "v(xdut.tp)", path) - column(data, "v(xdut.tn)", path)
         starts, _, frequency, _ = cycles(time, vdiff)
@@ -295,7 +330,6 @@ def run_push(folder, enable, vdd_low, vdd_high, begin=40e-9):
         emit(f"drift_{end}_mhz", drift * 1e-6)
         emit(f"tau_{end}_ns", tau * 1e9)
         emit(f"left_{end}_mhz", (f_final - final(frequency)) * 1e-6)
-        emit(f"amp_{end}_vpk", figures["amp_vpk"])
         vsd = column(data, "v(vdd)", path) - column(data, "v(xdut.xbias.tdrain)", path)
         data["tail_vsd"] = vsd
         emit(f"tail_vsd_{end}_v", settled_min(data, "tail_vsd", path, enable + 100e-9))
@@ -308,13 +342,19 @@ def clock_points(seed):
 
 
 def run_clock(folder, points, enable, vdd):
-    figures, _ = tank(folder / f"clock_{points[0]}.dat", enable)
-    emit("f_ghz", figures["f_ghz"])
-    emit("amp_vpk", figures["amp_vpk"])
+    # A mismatch sample's run stops before its amplitude settles, so only band 3 prints one.
+    path = folder / f"clock_{points[0]}.dat"
+    if points[0] == "b3_mid":
+        figures, data = tank(path, enable)
+        emit("f_ghz", figures["f_ghz"])
+        emit("amp_vpk", figures["amp_vpk"])
+        emit("amp_drift_mv", figures["amp_drift_mv"])
+    else:
+        data = read_wrdata(path)
+        vdiff = column(data, "v(xdut.tp)", path) - column(data, "v(xdut.tn)", path)
+        emit("f_ghz", mean_frequency(column(data, "time", path), vdiff) * 1e-9)
 
     # outputs while disabled, and the stretch after enable before the first edges
-    path = folder / f"clock_{points[0]}.dat"
-    data = read_wrdata(path)
     time = column(data, "time", path)
     outp, outn = column(data, "v(outp)", path), column(data, "v(outn)", path)
     emit("out_off_mv", max(level_before(time, outp, enable), level_before(time, outn, enable)) * 1e3)

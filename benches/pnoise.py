@@ -216,23 +216,28 @@ def tank_resistors(netlist_text):
     return names
 
 
-def frozen_core(netlist_text):
-    """The netlist with each pair's gate held at its DC level through 1 H and 1 uF.
-
-    The bias point is unchanged, while at RF the pairs keep their output
-    conductance and drain capacitance but give no gain.
-    """
-    lines = join_continuations(netlist_text)
-    out = []
+def core_lines(netlist_text):
+    """Each joined line of a netlist, its words, and whether it lies inside the core subcircuit."""
     inside = False
-    moved = set()
-    for line in lines:
+    for line in join_continuations(netlist_text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
             inside = len(words) > 1 and words[1].lower() == "core"
         elif head == ".ends":
             inside = False
+        yield line, words, inside
+
+
+def frozen_core(netlist_text):
+    """The netlist with each pair's gate held at its DC level through 1 H and 1 uF.
+
+    The bias point is unchanged, while at RF the pairs keep their output
+    conductance and drain capacitance but give no gain.
+    """
+    out = []
+    moved = set()
+    for line, words, inside in core_lines(netlist_text):
         if inside and words[0].upper() in PAIRS:
             name = words[0].lower()
             gate = words[2]
@@ -387,7 +392,7 @@ def model_points(folder, header, netlist, vtune, vdd):
         amp, freq = points[band]["amp_vpk"], points[band]["f_ghz"] * 1e9
         if not (math.isfinite(amp) and math.isfinite(freq) and amp > 0 and freq > 0):
             raise BenchError(f"the model gives amplitude {amp} V and frequency {freq} Hz in band {band}")
-        result[band] = (amp, freq)
+        result[band] = (amp, freq, points[band]["amp_drift_mv"])
     return result
 
 
@@ -444,18 +449,21 @@ def measure_band(folder, header, netlist, corner, band, amp, f_model):
     }
 
 
+def corner_environment():
+    """Run folder, header, netlist and corner figures from signoff's environment."""
+    corner = {
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "vtune": float(os.environ["SIGNOFF_VTUNE_MID"]),
+        "ibias": float(os.environ["SIGNOFF_IBIAS"]),
+        "cload": float(os.environ["SIGNOFF_CLOAD"]),
+    }
+    return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner
+
+
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner = {
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "vtune": float(os.environ["SIGNOFF_VTUNE_MID"]),
-            "ibias": float(os.environ["SIGNOFF_IBIAS"]),
-            "cload": float(os.environ["SIGNOFF_CLOAD"]),
-        }
+        folder, header, netlist, corner = corner_environment()
     except (KeyError, ValueError) as error:
         print(f"pnoise: missing or bad environment {error}", file=sys.stderr)
         return 2
@@ -466,7 +474,8 @@ def main():
     try:
         model = model_points(os.path.join(folder, "model"), header, netlist, corner["vtune"], corner["vdd"])
         for band in BANDS:
-            result = measure_band(folder, header, netlist, corner, band, *model[band])
+            result = measure_band(folder, header, netlist, corner, band, *model[band][:2])
+            result["amp_drift_mv"] = model[band][2]
             for name, value in result.items():
                 print(f"band{band}_{name} = {value:.4f}")
             figures[band] = result["l1m_dbc"]

@@ -3,7 +3,7 @@ Oravo start-up from enable, no kick
 .include benches/fixture.spice
 
 .save v(xdut.tp) v(xdut.tn) v(vdd) v(xdut.xbias.tdrain)
-.tran 4p 250n 0 4p
+.tran 4p 275n 0 4p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -5,7 +5,7 @@ Oravo tuning coverage, every band code at both ends of vtune
 .include benches/fixture.spice
 
 .save v(xdut.tp) v(xdut.tn)
-.tran 4p 150n 0 4p
+.tran 4p 275n 0 4p
 .control
 set wr_singlescale
 set wr_vecnames

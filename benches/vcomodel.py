@@ -52,7 +52,7 @@ DRIVE_WINDOW, STEPS_PER_PERIOD = 4, 100
 # model and transistor transients
 KICK_CURRENT, KICK_WIDTH = 0.5e-3, 100e-12
 MODEL_STOP, MODEL_STEP = 150e-9, 2e-12
-TRANSISTOR_STOP, TRANSISTOR_STEP = 200e-9, 4e-12
+TRANSISTOR_STOP, TRANSISTOR_STEP = 275e-9, 4e-12
 
 # The kit's svaricap well diode loses its junction potential above this, and a
 # failure there is explained rather than only reported.
@@ -729,9 +729,10 @@ def tank_figures(path, positive, negative):
         time = measure.column(data, "time", path)
         vdiff = measure.column(data, positive, path) - measure.column(data, negative, path)
         _, _, _, peak = measure.cycles(time, vdiff)
-        return {"f_ghz": measure.mean_frequency(time, vdiff) * 1e-9, "amp_vpk": measure.final(peak)}
+        amplitude, drift = measure.settled_amplitude(peak)
+        return {"f_ghz": measure.mean_frequency(time, vdiff) * 1e-9, "amp_vpk": amplitude, "amp_drift_mv": drift * 1e3}
     except measure.MeasureError as error:
-        raise ModelError(str(error)) from None
+        raise ModelError(f"{path}: {error}") from None
 
 
 def transistor_run(folder, header, netlist, band, vtune):
@@ -770,7 +771,7 @@ def model_points(folder, header, netlist, bands, vtune, vdd):
     points = {}
     for band in bands:
         figures = model_run(folder, parameters, band, vtune, vdd)
-        points[band] = {"f_ghz": figures["f_ghz"], "amp_vpk": figures["amp_vpk"]}
+        points[band] = {"f_ghz": figures["f_ghz"], "amp_vpk": figures["amp_vpk"], "amp_drift_mv": figures["amp_drift_mv"]}
     return points, dict(parameters.values)
 
 

@@ -452,17 +452,18 @@ def plot_tuning(tree, curves_root, png):
 # Record
 
 def recorded_commit(tree):
-    """A git commit that the run tree itself records, if any."""
-    report = Path(tree) / "report.json"
-    if report.is_file():
-        try:
-            data = json.loads(report.read_text())
-        except json.JSONDecodeError:
-            return None
-        for key in ("commit", "git_commit", "revision"):
-            if isinstance(data.get(key), str):
-                return data[key]
-    return None
+    """The git commit that the run tree records, and the tracked files that differed from it.
+
+    make test writes commit.txt beside report.json: the commit on its first line, then
+    one line of git status for each tracked file that differed. None when there is none."""
+    path = Path(tree) / "commit.txt"
+    if not path.is_file():
+        return None
+    lines = path.read_text().splitlines()
+    commit = lines[0].strip() if lines else ""
+    if not commit or any(char not in "0123456789abcdef" for char in commit):
+        raise PlotError(f"{path}: the first line is not a git commit")
+    return commit, [line[3:].strip() for line in lines[1:] if line.strip()]
 
 
 def input_check(tree):
@@ -505,7 +506,9 @@ def write_record(path, tree, curves_root, results):
         "",
     ]
     if commit:
-        lines.append(f"The run tree records git commit {commit}.")
+        sha, changed = commit
+        lines.append(f"The run tree records git commit {sha[:7]}, "
+                     + (f"with these tracked files changed: {', '.join(changed)}." if changed else "with no tracked file changed."))
     else:
         lines.append("The run tree records no git commit.")
     if head:

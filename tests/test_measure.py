@@ -42,7 +42,7 @@ def test_known_sine_frequency_and_amplitude(tmp_path):
 
 
 def test_half_frequency_is_not_mistaken(tmp_path):
-    time, tp, tn = tank_wave(1.2e9, 0.7, 60e-9)
+    time, tp, tn = tank_wave(1.2e9, 0.7, 100e-9)
     write(tmp_path / "t.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
     figures, _ = measure.tank(tmp_path / "t.dat", 10e-9)
     assert figures["f_ghz"] == pytest.approx(1.2, rel=1e-5)
@@ -66,11 +66,150 @@ def test_frequency_settle_time_follows_chirp(tmp_path):
     assert 10 * math.log(4) - 1.0 < figures["freq_settle_ns"] < 10 * math.log(4) + 1.5
 
 
-def test_unsettled_end_gets_the_whole_run(tmp_path):
+def test_unsettled_end_gets_the_whole_run():
     time, tp, tn = tank_wave(2.4e9, 0.7, 60e-9, rise_ns=30.0)
+    _, ends, _, peak = measure.cycles(time, tp - tn)
+    settle = measure.settle_time(ends, peak, measure.final(peak), 0.10, 10e-9, time[-1])
+    assert settle == pytest.approx(50e-9, abs=1e-11)
+
+
+# Settled amplitude
+
+def enveloped_wave(frequency, envelope, end, enable=10e-9):
+    """Differential tank voltage whose peak follows envelope(time after enable)."""
+    time = numpy.arange(0, end, STEP)
+    after = numpy.clip(time - enable, 0, None)
+    vdiff = numpy.where(time > enable, envelope(after), 0.0) * numpy.sin(2 * math.pi * frequency * after) + 1e-6
+    return time, 0.5 + vdiff / 2, 0.5 - vdiff / 2
+
+
+def window_means(frequency, envelope, end, enable=10e-9):
+    """Mean envelope over the last 40 whole cycles, and over the 40 before them."""
+    period = 1 / frequency
+    last = enable + math.floor((end - enable) / period - 1e-6) * period
+    middle, first = last - 40 * period, last - 80 * period
+    late = numpy.linspace(middle, last, 4001) - enable
+    early = numpy.linspace(first, middle, 4001) - enable
+    return float(numpy.mean(envelope(late))), float(numpy.mean(envelope(early)))
+
+
+def decaying(after):
+    """0.65 V, 10% high at enable, recovering with the tail's 45 ns."""
+    return 0.65 * (1 + 0.1 * numpy.exp(-after / 45e-9))
+
+
+def growing(after):
+    return 0.65 * (1 - 0.1 * numpy.exp(-after / 45e-9))
+
+
+def test_settled_sine_gives_its_amplitude_and_no_drift(tmp_path):
+    time, tp, tn = enveloped_wave(2.1e9, lambda after: 0.65 + 0 * after, 100e-9)
     write(tmp_path / "t.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
     figures, _ = measure.tank(tmp_path / "t.dat", 10e-9)
-    assert figures["amp_settle_ns"] == pytest.approx(50.0, abs=0.01)
+    assert figures["amp_vpk"] == pytest.approx(0.65, rel=1e-3)
+    assert figures["amp_drift_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("envelope, sign", [(decaying, "-"), (growing, "+")])
+def test_amplitude_still_moving_at_the_end_fails(tmp_path, envelope, sign):
+    # at 150 ns, as the tune deck once stopped, about 3 mV is left to settle
+    time, tp, tn = enveloped_wave(2.1e9, envelope, 150e-9)
+    write(tmp_path / "t.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+    late, early = window_means(2.1e9, envelope, 150e-9)
+    expected = late - early
+    assert abs(expected) > 1.5e-3
+    with pytest.raises(measure.MeasureError, match=rf"t.dat: the amplitude has not settled: its mean peak moved \{sign}"):
+        measure.tank(tmp_path / "t.dat", 10e-9)
+    _, _, _, peak = measure.cycles(time, tp - tn)
+    assert measure.amplitude_drift(peak) == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("envelope", [decaying, growing])
+def test_amplitude_given_time_passes_near_its_final_value(tmp_path, envelope):
+    # the same recovery run to 200 ns: 0.6 mV of drift, with about twice that left to settle
+    time, tp, tn = enveloped_wave(2.1e9, envelope, 200e-9)
+    write(tmp_path / "t.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+    figures, _ = measure.tank(tmp_path / "t.dat", 10e-9)
+    late, early = window_means(2.1e9, envelope, 200e-9)
+    assert 0.4e-3 < abs(late - early) < measure.AMP_DRIFT_BOUND
+    assert figures["amp_drift_mv"] == pytest.approx((late - early) * 1e3, rel=0.05)
+    assert figures["amp_vpk"] == pytest.approx(late, abs=0.1e-3)
+    assert 0.8e-3 < abs(figures["amp_vpk"] - 0.65) < 2.5e-3
+
+
+def test_settled_amplitude_with_ripple_passes(tmp_path):
+    # 5 mV of ripple at 530 MHz on a settled 0.65 V, about 9 ripple periods in 40 cycles
+    def rippled(after):
+        return 0.65 + 5e-3 * numpy.sin(2 * math.pi * 530e6 * after)
+
+    time, tp, tn = enveloped_wave(2.4e9, rippled, 150e-9)
+    write(tmp_path / "t.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+    figures, _ = measure.tank(tmp_path / "t.dat", 10e-9)
+    assert figures["amp_vpk"] == pytest.approx(0.65, abs=1e-3)
+    assert abs(figures["amp_drift_mv"]) < 0.5
+
+
+def test_settling_check_needs_two_windows():
+    with pytest.raises(measure.MeasureError, match="settling check needs 80"):
+        measure.settled_amplitude(numpy.full(79, 0.65))
+    amplitude, drift = measure.settled_amplitude(numpy.full(80, 0.65))
+    assert amplitude == pytest.approx(0.65) and drift == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("step", [0.9e-3, -0.9e-3, 1.1e-3, -1.1e-3])
+def test_settling_bound_holds_either_sign(step):
+    peak = numpy.concatenate([numpy.full(40, 0.65), numpy.full(40, 0.65 + step)])
+    if abs(step) < measure.AMP_DRIFT_BOUND:
+        assert measure.settled_amplitude(peak) == pytest.approx((0.65 + step, step))
+    else:
+        with pytest.raises(measure.MeasureError, match="not settled"):
+            measure.settled_amplitude(peak)
+
+
+def tune_files(folder, amplitudes, end=120e-9):
+    """Two band codes at both vtune ends, each with its own amplitude and a small decay of 5 mV at enable."""
+    for (band, vtune), amplitude in amplitudes.items():
+        frequency = 2.2e9 if band == 7 else 2.6e9
+
+        def envelope(after, amplitude=amplitude):
+            return amplitude + 5e-3 * numpy.exp(-after / 20e-9)
+
+        time, tp, tn = enveloped_wave(frequency, envelope, end)
+        write(folder / f"tune_b{band}_{vtune}.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+
+
+@pytest.mark.parametrize("least", [(0, "max"), (7, "min")])
+def test_tune_reports_the_least_amplitude_with_its_drift(tmp_path, capsys, least):
+    amplitudes = {(0, "min"): 0.76, (0, "max"): 0.83, (7, "min"): 0.66, (7, "max"): 0.72}
+    amplitudes[least] = 0.62
+    tune_files(tmp_path, amplitudes)
+    measure.run_tune(tmp_path, (0, 7), 10e-9)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["amp_vpk"] == pytest.approx(0.62, abs=0.5e-3)
+    band, vtune = least
+    assert figures["amp_drift_mv"] == figures[f"amp_b{band}_{vtune}_drift_mv"]
+    assert -1.0 < figures["amp_drift_mv"] < -0.01
+
+
+def test_tune_fails_on_one_unsettled_point(tmp_path, capsys):
+    tune_files(tmp_path, {(0, "min"): 0.76, (0, "max"): 0.83, (7, "min"): 0.66, (7, "max"): 0.72})
+    time, tp, tn = enveloped_wave(2.2e9, decaying, 120e-9)
+    write(tmp_path / "tune_b7_min.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+    with pytest.raises(measure.MeasureError, match="tune_b7_min.dat: the amplitude has not settled"):
+        measure.run_tune(tmp_path, (0, 7), 10e-9)
+    assert "amp_vpk" not in figures_of(capsys.readouterr().out)
+
+
+def test_tune_fails_on_a_missing_or_garbled_point(tmp_path):
+    tune_files(tmp_path, {(0, "min"): 0.76, (0, "max"): 0.83, (7, "min"): 0.66, (7, "max"): 0.72})
+    (tmp_path / "tune_b7_max.dat").unlink()
+    with pytest.raises(measure.MeasureError, match="tune_b7_max.dat: no such file"):
+        measure.run_tune(tmp_path, (0, 7), 10e-9)
+    text = (tmp_path / "tune_b0_max.dat").read_text().splitlines()
+    text[5000] = text[5000].replace("e", "x", 1)
+    (tmp_path / "tune_b7_max.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError, match="tune_b7_max.dat:5001: not a number"):
+        measure.run_tune(tmp_path, (0, 7), 10e-9)
 
 
 def test_no_oscillation_fails(tmp_path):
@@ -224,6 +363,20 @@ def test_push_without_drift(tmp_path, capsys):
     measure.run_push(tmp_path, 10e-9, 1.14, 1.26)
     figures = figures_of(capsys.readouterr().out)
     assert figures["kvdd_mhz_per_v"] == pytest.approx(2.0 / 0.12, rel=0.01)
+
+
+def test_push_prints_no_amplitude(tmp_path, capsys):
+    # its runs stop before the amplitude settles, which must not stop the pushing figure
+    push_files(tmp_path, (0.0, 0.0), (2.4e9, 2.402e9))
+    for name in ("low", "high"):
+        data = measure.read_wrdata(tmp_path / f"push_{name}.dat")
+        time, tp, tn = enveloped_wave(2.4e9 if name == "low" else 2.402e9, decaying, 150e-9)
+        data["v(xdut.tp)"], data["v(xdut.tn)"] = tp, tn
+        write(tmp_path / f"push_{name}.dat", data)
+    measure.run_push(tmp_path, 10e-9, 1.14, 1.26)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["kvdd_mhz_per_v"] == pytest.approx(2.0 / 0.12, rel=0.01)
+    assert not [name for name in figures if name.startswith("amp")]
 
 
 def ramp_files(folder, slopes, starts, end=150e-9, enable=10e-9):

@@ -154,6 +154,29 @@ def test_garbled_wrdata_fails_the_tank_figures(tmp_path):
         vcomodel.tank_figures(tmp_path / "absent.dat", "v(tp)", "v(tn)")
 
 
+def model_wave(path, envelope, end=150e-9, frequency=2.4e9):
+    time = numpy.arange(0, end, 2e-12)
+    vdiff = envelope(time) * numpy.sin(2 * math.pi * frequency * time)
+    lines = [" time v(tp) v(tn)"] + [f" {t:.6e} {0.55 + v / 2:.9e} {0.55 - v / 2:.9e}" for t, v in zip(time, vdiff)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_tank_figures_give_a_settled_amplitude_and_its_drift(tmp_path):
+    model_wave(tmp_path / "model_b7.dat", lambda time: 0.68 + 0 * time)
+    figures = vcomodel.tank_figures(tmp_path / "model_b7.dat", "v(tp)", "v(tn)")
+    assert figures["amp_vpk"] == pytest.approx(0.68, rel=1e-3)
+    assert figures["f_ghz"] == pytest.approx(2.4, rel=1e-4)
+    assert figures["amp_drift_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tank_figures_refuse_an_amplitude_still_moving(tmp_path, sign):
+    # 10% off at the start and recovering with 45 ns: about 2 mV of drift at 150 ns
+    model_wave(tmp_path / "transistor_b7.dat", lambda time: 0.68 * (1 + sign * 0.1 * numpy.exp(-time / 45e-9)))
+    with pytest.raises(ModelError, match="transistor_b7.dat: the amplitude has not settled"):
+        vcomodel.tank_figures(tmp_path / "transistor_b7.dat", "v(tp)", "v(tn)")
+
+
 def test_results_must_all_be_there_once():
     log = "result vcm_b0 0.57\nresult itail_b0 2.4e-3\n"
     assert vcomodel.read_results(log, ["vcm_b0", "itail_b0"])["itail_b0"] == pytest.approx(2.4e-3)

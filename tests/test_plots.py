@@ -196,3 +196,24 @@ def test_one_plot_made_while_the_others_fail(tmp_path):
     assert "earlier picture was removed" in record
     assert (out / "startup.png").stat().st_size > 1000
     assert not (out / "pushing.png").exists()
+
+
+@pytest.mark.parametrize("changed", [[], [" M xschem/bias.sch"]])
+def test_recorded_commit_is_written(tmp_path, changed):
+    tree, out = tmp_path / "tree", tmp_path / "doc"
+    tree.mkdir()
+    (tree / "commit.txt").write_text("\n".join(["0123456789abcdef0123456789abcdef01234567"] + changed) + "\n")
+    plots.main([str(tree), "--curves", str(tmp_path / "curves"), "--out", str(out)])
+    record = (out / "plots.rst").read_text()
+    assert "records git commit 0123456" in record
+    if changed:
+        assert "tracked files changed: xschem/bias.sch." in record
+    else:
+        assert "with no tracked file changed" in record
+
+
+@pytest.mark.parametrize("text", ["", "not a commit\n"])
+def test_garbled_commit_record_fails(tmp_path, text):
+    (tmp_path / "commit.txt").write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.recorded_commit(tmp_path)

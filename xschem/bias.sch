@@ -17,17 +17,26 @@ C {opin.sym} -200 -170 0 0 {name=p7 lab=vbp}
 C {iopin.sym} -200 -140 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -200 -110 0 0 {name=p9 lab=vss}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MREF l=0.5u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MREF l=0.5u w=93.1u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {7 units, so each unit is ibias/7 and band0 can be 8 units} 40 40 0 0 0.2 0.2 {}
+T {4.65 units. RPT takes about 30% of ibias, so a unit
+carries about ibias/6.6 at tt} 40 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RF w=2e-6 l=3.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RPT w=1e-6 l=54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 170 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 0 230 0 1 {name=l86 lab=ibias}
+T {about 14 kohm across the reference's VSG. VSG falls when hot
+and in fast process, so MREF keeps more of ibias and the tail
+current rises where the tank loses more: band 7 runs 3.12 mA
+at slow, 3.32 mA at tt and 3.66 mA at ff and 110 C} 20 240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RF w=2e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l5 lab=ibias}
 C {lab_pin.sym} 200 30 0 1 {name=l6 lab=pgate}
-T {about 470 ohm, with 1/gm of the reference (about 600 ohm)
+T {about 290 ohm, with 1/gm of the reference (about 800 ohm)
 against CF and the tail gates puts the pole at 5 MHz} 220 40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CF model=cap_cmim w=60e-6 l=60e-6 m=2 spiceprefix=X}
@@ -89,24 +98,25 @@ C {lab_pin.sym} 1520 230 0 1 {name=l35 lab=tdrain}
 C {lab_pin.sym} 1520 200 0 1 {name=l36 lab=vdd}
 T {about 13 mV at 0.571 mA and slow} 1540 240 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MEN l=0.13u w=720u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MEN l=0.13u w=4320u ng=432 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l37 lab=tdrain}
 C {lab_pin.sym} 580 400 0 0 {name=l38 lab=en_n}
 C {lab_pin.sym} 620 430 0 1 {name=l39 lab=ptail}
 C {lab_pin.sym} 620 400 0 1 {name=l40 lab=vdd}
-T {enable switch, under 20 mV at 3.2 mA and slow} 640 440 0 0 0.2 0.2 {}
+T {enable switch, about 3 mV at 3.3 mA and slow.
+Every millivolt here comes off the tail's headroom} 640 440 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MENP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MENP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l42 lab=en}
 C {lab_pin.sym} 20 430 0 1 {name=l43 lab=en_n}
 C {lab_pin.sym} 20 400 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=MENN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=MENN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 520 0 1 {name=l45 lab=en_n}
 C {lab_pin.sym} -20 550 0 0 {name=l46 lab=en}
 C {lab_pin.sym} 20 580 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 20 550 0 1 {name=l48 lab=vss}
-T {drives about 1 pF of MEN gate in a few ns} 40 590 0 0 0.2 0.2 {}
+T {drives about 6 pF of MEN gate in a few ns} 40 590 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MB0P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l49 lab=vdd}
@@ -153,12 +163,18 @@ T {four units, 4 x ibias/7 into RV, gate after the filter.
 The lower source impedance lets vbp recover faster
 from the step it takes when ptail rises at enable} 1840 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=RV w=2e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=RV w=2e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 170 0 1 {name=l77 lab=vbp}
-C {lab_pin.sym} 1800 230 0 1 {name=l78 lab=vss}
-T {length sets vbp (about 0.16 V at slow). Returned to vss
+C {lab_pin.sym} 1800 230 0 1 {name=l78 lab=rvlow}
+C {sg13g2_pr/rsil.sym} 1800 400 0 0 {name=RS w=0.5e-6 l=80e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 370 0 1 {name=l83 lab=rvlow}
+C {lab_pin.sym} 1800 430 0 1 {name=l84 lab=vss}
+T {RS is silicided poly (+3100 ppm/K), so vbp rises when hot
+and falls when cold} 1820 440 0 0 0.2 0.2 {}
+T {RV and RS set vbp (about 0.15 V at tt). Returned to vss
 so vbp does not follow vdd. A lower vbp moves ptail down
-and leaves the tail about 0.16 V at the slow corner} 1820 240 0 0 0.2 0.2 {}
+and gives the tail headroom, a higher one keeps the
+PMOS pair out of triode and the amplitude up} 1820 240 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=CV model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 170 0 1 {name=l79 lab=vbp}
