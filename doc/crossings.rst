@@ -4,14 +4,12 @@ Hot corner estimate and crossings
 CI signs the oscillator off at tt, slow and fast_50c. The runs on this page
 cover what those corners leave out: the specification's fast corner at 110 C,
 and the crossings of the specification's ranges of process, supply,
-temperature and passives. They are run once, outside CI. The core is simulated
-from its extracted netlist (our own, from the drawn layout), and bias and
-buffer from their schematics, with the coil model and the estimated wire loads
-outside the core. No figure comes from the model. All runs were made on
-2026-12-25. The 110 C estimate, the startup runs and the tune runs at 110 C
-are from commit d413d23, which gave the band-2 tail segment five devices.
-The other runs are from commit 98efc46, before that change, which raises the
-tail current in bands 4 to 7 by about 3.6% and changes nothing else.
+temperature and passives. They are run outside CI. The core is simulated from
+its extracted netlist (our own, from the drawn layout), and bias and buffer
+from their schematics, with the coil model and the estimated wire loads
+outside the core. Only the 110 C model and phase-noise rows come from the
+model. Every run on this page was made on 2026-12-25 on commit 5446410, in a
+clean clone of it, the commit whose CI run gives the README's results.
 
 The 110 C copy
 --------------
@@ -28,116 +26,30 @@ copy is an estimate and is marked so below. The bias and buffer netlists are
 not patched, so their figures from the copy are the product's own.
 
 At 50 C, where both can run, the copy and the product agree. The startup bench
-at ff, 1.14 V and 50 C gives 0.643 V and 2.204 GHz in band 7 on both.
+in band 7 at ff, 1.14 V and 50 C gives 0.6824 V and 2.2023 GHz on both (the
+copy run by ``HOT_COPY=build/hot_check HOT_CONFIG=benches/crossings.toml
+CORNER=fast_50c_low_supply BENCHES=startup bash benches/hot110.sh --at
+band=7``, the product in the crossings run below).
 
-110 C estimate
---------------
+Running them
+------------
 
-``make hot110`` runs every bench with rows once at the fast corner (ff,
-1.26 V, 110 C, passives bcs)::
+``make crossings`` runs each block's shortest bench once at every crossing:
+startup for the core and the whole IP, tune beside it for the amplitude row
+(startup has none), bufloop for the buffer and the bias bench for the bias
+cell. The crossings that are not corners of the sign-off configuration are
+``[[corner]]`` entries of ``benches/crossings.toml``, which includes
+``signoff/oravo.toml`` for every row and bench, and which CI does not run.
+The crossings at 110 C and the fast corner itself (the 110 C estimate) run in
+the 110 C copy, and each 110 C crossing has a stand-in at 50 C on the product
+netlist. ``benches/crossings.sh`` writes the commit and any tracked file that
+differs from it to ``build/crossings/commit.txt``. Its last run recorded
+commit 5446410 with no tracked file changed, and took 39 minutes on five
+cores while other runs shared the machine.
 
-   signoff sim signoff/oravo.toml startup tune push clock bufloop --corner fast --samples 0 -j 3
-
-in the copy under ``build/hot``. It took 18 minutes on three cores.
-
-Every row is met. The least amplitude is 0.611 V, in band 7 at vtune_min.
-On commit 98efc46, with four devices in the band-2 tail segment, the same
-run gave 0.595 V there, 5 mV short, and band 6 reached 0.599 V, which is why
-the segment was changed (doc/failures.rst).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Bench
-     - Worst figure
-     - At
-     - Limit
-     - Result
-   * - startup_amplitude
-     - startup
-     - 68.8 ns
-     - band 7
-     - at most 200 ns
-     - met
-   * - startup_frequency
-     - startup
-     - 23.4 ns
-     - band 0
-     - at most 200 ns
-     - met
-   * - tail_headroom
-     - startup
-     - 0.422 V
-     - band 7
-     - at least 0.15 V
-     - met
-   * - cover_low
-     - tune
-     - 2.157 GHz
-     - band 7, vtune_min
-     - at most 2.2 GHz
-     - met
-   * - cover_high
-     - tune
-     - 2.729 GHz
-     - band 0, vtune_max
-     - at least 2.6 GHz
-     - met
-   * - cover_gaps
-     - tune
-     - 0 MHz
-     -
-     - at most 0 MHz
-     - met
-   * - amplitude
-     - tune
-     - 0.611 V
-     - band 7, vtune_min
-     - at least 0.6 V
-     - met
-   * - pushing
-     - push
-     - 10.5 MHz/V
-     - band 0
-     - at most 80 MHz/V (stretch 30)
-     - met
-   * - clock
-     - clock
-     - 101.7 %
-     - band 7, vtune_min
-     - at least 90 % of vdd
-     - met
-   * - clock_settle
-     - clock
-     - 5.3 ns
-     -
-     - at most 200 ns
-     - met
-   * - buffer_stability
-     - bufloop
-     - 78.6 deg
-     -
-     - at least 60 deg
-     - met
-
-Pushing falls from 10.5 MHz/V in band 0 to 7.7 MHz/V in band 7. The push bench
-gives 0.619 V in band 7 at vtune_mid and vdd_min. The clock bench draws
-3.42 mA with a nominal duty cycle of 50.9 %, but supply_current and
-clock_typical are rows of the typical corner alone, and duty_mismatch was not
-run because ``--samples 0`` leaves its samples out.
-
-Crossings
----------
-
-Each block's shortest bench was run once at every crossing: startup for the
-core and the whole IP, bufloop for the buffer and the bias bench for the bias
-cell. Because startup has no amplitude row, tune was run beside it. The
-crossings that are not corners of the sign-off configuration were added as
-``[[corner]]`` entries, with the parameters of the locked corners, to a
-scratch copy of it (``build/crossings/oravo.toml``, not kept). The two
-crossings at 110 C ran in the 110 C copy, and each has a stand-in at 50 C on
-the product netlist.
+The rows that the crossings do not run (push, clock, model and pnoise) were
+run at the fast corner in the copy by ``make hot110`` with
+``BENCHES="push clock model pnoise" JOBS=2``, which took 16 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -190,35 +102,17 @@ the product netlist.
      - 50
      - wcs
      - product
+   * - fast (110 C estimate)
+     - ff
+     - 1.26
+     - 110
+     - bcs
+     - 110 C copy (estimate)
 
-The runs on the product netlist were made with one command::
-
-   signoff sim build/crossings/oravo.toml startup bufloop bias tune \
-     --corner slow,fast_cold,fast_50c_low_supply,slow_passives_bcs,fast_passives_wcs_50c \
-     --samples 0 -j 3
-
-and those in the copy with another::
-
-   HOT_COPY=build/crossings/hot HOT_CONFIG=build/crossings/oravo.toml \
-     CORNER=fast_low_supply,fast_passives_wcs BENCHES="startup bufloop bias tune" \
-     benches/hot110.sh
-
-The first took 32 minutes and the second 17, each on three cores. After the
-band-2 segment was changed, tune and startup were run again in the copy at
-both 110 C crossings (``BENCHES="startup tune"``, 16 minutes) and startup on
-the product netlist at the other five (6 minutes)::
-
-   signoff sim build/crossings/oravo.toml startup \
-     --corner slow,fast_cold,fast_50c_low_supply,slow_passives_bcs,fast_passives_wcs_50c \
-     --samples 0 -j 3
-
-The amplitude row still misses at both crossings at 110 C, by less than 4 mV.
-At fast_low_supply band 7 at vtune_min reaches 0.597 V (0.581 V before the
-change), and at fast_passives_wcs 0.598 V (0.581 V before). Band 6 is at
-0.601 and 0.607 V. These two cases stay in signoff/pending. A sixth device,
-or a wider fifth, would cost tail headroom at slow, where band 7 keeps
-0.155 V against the 0.15 V row, and at slow_passives_bcs, where it keeps
-0.154 V. Every row is met at the other five crossings.
+Every row is met at every crossing and in the 110 C estimate. The least
+amplitude is 0.640 V, in band 7 at vtune_min at slow_passives_bcs, where the
+tail current is lowest (2.83 mA in band 7 with ptail at 0.9 V), and the least
+tail headroom is 0.172 V, in band 7 at slow.
 
 .. list-table:: tune (limits: cover_low at most 2.2 GHz, cover_high at least 2.6 GHz, no gap, amplitude at least 0.6 V)
    :header-rows: 1
@@ -228,51 +122,70 @@ or a wider fifth, would cost tail headroom at slow, where band 7 keeps
      - Highest (GHz)
      - Gap (MHz)
      - Amplitude, least (V)
+     - Its drift (mV)
      - Result
    * - slow
      - 2.050
      - 2.651
      - 0
-     - 0.660
+     - 0.662
+     - -0.67
      - met
    * - fast_cold
-     - 2.147
-     - 2.723
+     - 2.146
+     - 2.725
      - 0
-     - 0.669
+     - 0.666
+     - -0.32
      - met
    * - fast_low_supply (estimate)
-     - 2.158
-     - 2.731
+     - 2.157
+     - 2.727
      - 0
-     - 0.597
-     - amplitude missed by 3.4 mV
+     - 0.647
+     - -0.43
+     - met
    * - fast_50c_low_supply
-     - 2.154
-     - 2.728
+     - 2.153
+     - 2.727
      - 0
-     - 0.629
+     - 0.660
+     - -0.37
      - met
    * - slow_passives_bcs
-     - 2.169
-     - 2.738
+     - 2.168
+     - 2.742
      - 0
-     - 0.708
+     - 0.640
+     - -0.40
      - met
    * - fast_passives_wcs (estimate)
-     - 2.040
-     - 2.640
+     - 2.039
+     - 2.633
      - 0
-     - 0.598
-     - amplitude missed by 1.7 mV
+     - 0.685
+     - -0.82
+     - met
    * - fast_passives_wcs_50c
-     - 2.037
-     - 2.638
+     - 2.035
+     - 2.632
      - 0
-     - 0.629
+     - 0.700
+     - -0.72
+     - met
+   * - fast (estimate)
+     - 2.156
+     - 2.725
+     - 0
+     - 0.659
+     - -0.47
      - met
 
-.. list-table:: startup (limits: settling at most 200 ns, tail at least 0.15 V)
+Each amplitude is the mean peak over the last 40 cycles of a 275 ns run, and
+its drift is the change from the 40 cycles before. A drift over 1 mV fails
+the run.
+
+.. list-table:: startup, vtune 0.6 V (limits: settling at most 200 ns, tail at least 0.15 V)
    :header-rows: 1
 
    * - Crossing
@@ -284,102 +197,116 @@ or a wider fifth, would cost tail headroom at slow, where band 7 keeps
      - Amplitude (V)
    * - slow
      - 0
-     - 41.8
+     - 41.0
      - 15.3
-     - 0.172
-     - 2.566
-     - 0.792
+     - 0.186
+     - 2.565
+     - 0.793
    * - slow
      - 7
-     - 70.3
-     - 24.8
-     - 0.155
+     - 70.6
+     - 22.2
+     - 0.172
      - 2.085
      - 0.690
    * - fast_cold
      - 0
-     - 40.9
-     - 6.1
-     - 0.287
+     - 40.8
+     - 7.5
+     - 0.305
      - 2.622
-     - 0.722
+     - 0.716
    * - fast_cold
      - 7
-     - 56.4
-     - 7.6
-     - 0.256
-     - 2.198
-     - 0.699
-   * - fast_low_supply (estimate)
-     - 0
-     - 46.3
-     - 6.0
-     - 0.345
-     - 2.638
-     - 0.643
-   * - fast_low_supply (estimate)
-     - 7
-     - 64.7
-     - 7.5
-     - 0.311
-     - 2.207
-     - 0.607
-   * - fast_50c_low_supply
-     - 0
-     - 43.0
-     - 6.0
-     - 0.314
-     - 2.632
-     - 0.686
-   * - fast_50c_low_supply
-     - 7
-     - 59.9
-     - 7.1
-     - 0.282
-     - 2.203
-     - 0.657
-   * - slow_passives_bcs
-     - 0
-     - 35.3
-     - 11.4
-     - 0.180
-     - 2.645
-     - 0.795
-   * - slow_passives_bcs
-     - 7
-     - 53.2
-     - 15.7
-     - 0.154
-     - 2.211
-     - 0.746
-   * - fast_passives_wcs (estimate)
-     - 0
      - 57.1
-     - 21.4
-     - 0.439
-     - 2.557
-     - 0.668
+     - 7.8
+     - 0.276
+     - 2.198
+     - 0.692
+   * - fast_low_supply (estimate)
+     - 0
+     - 41.6
+     - 16.8
+     - 0.315
+     - 2.634
+     - 0.695
+   * - fast_low_supply (estimate)
+     - 7
+     - 58.6
+     - 7.6
+     - 0.280
+     - 2.205
+     - 0.667
+   * - fast_50c_low_supply
+     - 0
+     - 41.0
+     - 17.7
+     - 0.310
+     - 2.630
+     - 0.707
+   * - fast_50c_low_supply
+     - 7
+     - 57.3
+     - 7.7
+     - 0.278
+     - 2.202
+     - 0.682
+   * - slow_passives_bcs
+     - 0
+     - 44.4
+     - 11.9
+     - 0.237
+     - 2.645
+     - 0.735
+   * - slow_passives_bcs
+     - 7
+     - 67.6
+     - 14.7
+     - 0.211
+     - 2.210
+     - 0.672
+   * - fast_passives_wcs (estimate)
+     - 0
+     - 48.3
+     - 28.7
+     - 0.373
+     - 2.550
+     - 0.757
    * - fast_passives_wcs (estimate)
      - 7
-     - 82.9
-     - 7.3
-     - 0.416
-     - 2.082
-     - 0.598
+     - 68.8
+     - 7.9
+     - 0.348
+     - 2.078
+     - 0.703
    * - fast_passives_wcs_50c
      - 0
-     - 54.1
-     - 25.8
-     - 0.410
-     - 2.551
-     - 0.708
+     - 47.3
+     - 31.1
+     - 0.370
+     - 2.545
+     - 0.768
    * - fast_passives_wcs_50c
      - 7
-     - 77.3
-     - 7.3
-     - 0.388
-     - 2.079
-     - 0.648
+     - 67.0
+     - 24.9
+     - 0.347
+     - 2.076
+     - 0.719
+   * - fast (estimate)
+     - 0
+     - 46.5
+     - 28.2
+     - 0.428
+     - 2.633
+     - 0.703
+   * - fast (estimate)
+     - 7
+     - 63.6
+     - 28.5
+     - 0.391
+     - 2.204
+     - 0.680
 
 .. list-table:: bufloop (limit: phase margin at least 60 deg)
    :header-rows: 1
@@ -408,10 +335,14 @@ or a wider fifth, would cost tail headroom at slow, where band 7 keeps
    * - fast_passives_wcs_50c
      - 80.4
      - 194
+   * - fast
+     - 78.6
+     - 346
 
-The bias bench has no rows, and its figures below are from commit 98efc46, with four devices in the band-2 segment. Its tail margin is VSD minus VDSAT of the tail in
+The bias bench has no rows. Its tail margin is VSD minus VDSAT of the tail in
 band 7 with ptail held at 0.9 V, and again at the top of the ptail window
-(0.97 V).
+(0.97 V). The settle time runs from en to the tail current within 1 % of its
+final value.
 
 .. list-table:: bias
    :header-rows: 1
@@ -424,58 +355,569 @@ band 7 with ptail held at 0.9 V, and again at the top of the ptail window
      - vbp (V)
      - Settle to 1 % (ns)
    * - slow
-     - 2.25
-     - 2.99
-     - 0.100
-     - 0.034
-     - 0.166
-     - 122
-   * - fast_cold
-     - 2.30
-     - 3.06
-     - 0.106
-     - 0.038
-     - 0.139
-     - 112
-   * - fast_low_supply
-     - 2.36
+     - 2.28
      - 3.14
-     - 0.059
-     - -0.009
-     - 0.140
-     - 118
+     - 0.114
+     - 0.045
+     - 0.155
+     - 126
+   * - fast_cold
+     - 2.34
+     - 3.22
+     - 0.114
+     - 0.045
+     - 0.126
+     - 124
+   * - fast_low_supply
+     - 2.61
+     - 3.59
+     - 0.065
+     - -0.004
+     - 0.163
+     - 126
    * - fast_50c_low_supply
-     - 2.33
-     - 3.11
-     - 0.080
-     - 0.012
-     - 0.139
-     - 116
+     - 2.47
+     - 3.41
+     - 0.088
+     - 0.018
+     - 0.144
+     - 120
    * - slow_passives_bcs
-     - 2.25
-     - 2.99
-     - 0.100
-     - 0.034
-     - 0.137
-     - 108
+     - 2.06
+     - 2.83
+     - 0.117
+     - 0.048
+     - 0.112
+     - 120
    * - fast_passives_wcs
-     - 2.43
-     - 3.23
-     - 0.178
-     - 0.110
-     - 0.172
-     - 140
+     - 2.84
+     - 3.92
+     - 0.183
+     - 0.113
+     - 0.220
+     - 141
    * - fast_passives_wcs_50c
-     - 2.41
-     - 3.21
-     - 0.199
-     - 0.131
-     - 0.171
+     - 2.73
+     - 3.77
+     - 0.205
+     - 0.136
+     - 0.197
      - 138
+   * - fast
+     - 2.68
+     - 3.70
+     - 0.185
+     - 0.115
+     - 0.165
+     - 131
 
-At 110 C and 1.14 V the tail leaves saturation by 9 mV when ptail is forced to
-0.97 V. In the whole IP at the same crossing ptail sits lower, and startup
-gives the tail 0.311 V, so no row is touched.
+At 110 C and 1.14 V the tail leaves saturation by 4 mV when ptail is forced to
+0.97 V. In the whole IP at that crossing ptail sits lower, and startup gives
+the tail 0.280 V, so no row is touched.
+
+110 C estimate
+--------------
+
+The fast corner (ff, 1.26 V, 110 C, passives bcs) on the 110 C copy, from the
+two runs above. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Worst figure
+     - At
+     - Limit
+   * - startup_amplitude
+     - startup
+     - 63.6 ns
+     - band 7
+     - at most 200 ns
+   * - startup_frequency
+     - startup
+     - 28.5 ns
+     - band 7
+     - at most 200 ns
+   * - tail_headroom
+     - startup
+     - 0.391 V
+     - band 7
+     - at least 0.15 V
+   * - cover_low
+     - tune
+     - 2.156 GHz
+     - band 7, vtune_min
+     - at most 2.2 GHz
+   * - cover_high
+     - tune
+     - 2.725 GHz
+     - band 0, vtune_max
+     - at least 2.6 GHz
+   * - cover_gaps
+     - tune
+     - 0 MHz
+     -
+     - at most 0 MHz
+   * - amplitude
+     - tune
+     - 0.659 V (drift -0.47 mV)
+     - band 7, vtune_min
+     - at least 0.6 V
+   * - pushing
+     - push
+     - 11.9 MHz/V
+     - band 0
+     - at most 80 MHz/V (stretch 30)
+   * - clock
+     - clock
+     - 101.9 %
+     - band 7, vtune_min
+     - at least 90 % of vdd
+   * - clock_settle
+     - clock
+     - 5.9 ns
+     -
+     - at most 200 ns
+   * - buffer_stability
+     - bufloop
+     - 78.6 deg
+     -
+     - at least 60 deg
+   * - phase_noise (estimate from .noise and Leeson's equation)
+     - pnoise
+     - -117.2 dBc/Hz
+     - band 0
+     - at most -105 dBc/Hz (stretch -115)
+   * - model_frequency
+     - model
+     - 0.154 %
+     - band 0
+     - at most 1 %
+
+Pushing falls from 11.9 MHz/V in band 0 to 9.7 MHz/V in band 7. The clock
+bench draws 3.68 mA with a nominal duty cycle of 50.6 to 50.9 %, but
+supply_current and clock_typical are rows of the typical corner alone, and
+duty_mismatch was not run because ``--samples 0`` leaves its samples out. The
+buffer's loop holds no varactor, so its 78.6 deg is a real 110 C run.
+
+Band 7 against the aim
+----------------------
+
+Band 7 carries the least amplitude and, at slow, the least tail headroom. The
+aim of this release was at least 0.63 V in band 7 at both 110 C crossings and
+in the 110 C estimate, and at least 0.165 V of tail headroom at slow and at
+slow_passives_bcs, without losing any row. Both are met. The amplitude is band
+7 at vtune_min from the tune bench, settled, and the headroom is the startup
+bench's tail_vsd_min_v in band 7 at vtune 0.6 V. The earlier figures are from
+commit 28fdb59, read settled. The amplitude at tt, slow and fast_50c comes
+from 500 ns runs of the tune point, and at the 110 C points and at
+slow_passives_bcs from the startup bench at vtune 0.2 V in scratch copies.
+The headroom comes from the CI run of 2d2f088 and those scratch copies
+(doc/failures.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude, 28fdb59 (V)
+     - Amplitude, 5446410 (V)
+     - Headroom, 28fdb59 (V)
+     - Headroom, 5446410 (V)
+   * - tt
+     - 0.665
+     - 0.685
+     - 0.269
+     - 0.273
+   * - slow
+     - 0.660
+     - 0.662
+     - 0.155
+     - 0.172
+   * - slow_passives_bcs
+     - 0.717
+     - 0.640
+     - 0.154
+     - 0.211
+   * - fast_50c
+     - 0.647
+     - 0.674
+     - 0.392
+     - 0.387
+   * - fast (110 C estimate)
+     - 0.597
+     - 0.659
+     - 0.422
+     - 0.391
+   * - fast_low_supply (estimate)
+     - 0.584
+     - 0.647
+     - 0.311
+     - 0.280
+   * - fast_passives_wcs (estimate)
+     - not read settled
+     - 0.685
+     - 0.416
+     - 0.348
+
+The trade was broken in the bias block. An rppd across the reference diode's
+source-gate voltage takes part of ibias, so the tail current rises where that
+voltage falls (hot, fast process), and vbp takes an rsil part, so it falls
+when cold and rises when hot. The enable switch is six times wider and drops
+3 mV instead of 15 to 18 mV at slow. slow_passives_bcs gives up amplitude for
+this, because the rppd takes 10 % more current there and the tail runs 10 %
+lower, but its tank has the most amplitude to spare.
+
+Tank loss by element
+--------------------
+
+The loss bench (``benches/loss.py``) splits the small-signal loss of the tank
+among its elements in bands 0 and 7, with vtune at 0.6 V. It works at the
+core's own bias point, with each pair's gate held at its DC level as in the
+phase-noise bench, so the pairs count only with their output conductance. A
+test current goes into tp and out of tn, and a 0 V source in series with every
+terminal of every lossy element gives the current into it. The real power that
+an element takes, over half the squared differential voltage, is its part of
+the parallel conductance across the tank. These parts add up to the whole
+tank's conductance, which the bench also measures at once, and the two agree
+to the six digits printed. Each band is taken at the frequency where it
+oscillates, from a transient of the whole IP from enable.
+
+The figures leave out the pairs' loss in triode near the peaks and the
+varactors' loss across their C-V swing. With the gates held, the PMOS gates no
+longer load the coupling capacitors, so those read as lossless and the gate
+resistors read a little high. The coil model and the wire resistors have no
+temperature coefficient, so the coil's loss at 110 C differs from tt only
+through the frequency. The runs were::
+
+   signoff sim signoff/oravo.toml loss --corner tt,slow --samples 0 -j 1
+   HOT_COPY=build/hot_loss BENCHES=loss CORNER=fast JOBS=1 bash benches/hot110.sh
+
+Each corner took about 2 minutes on one core. The 110 C column is an estimate
+from the 110 C copy.
+
+.. list-table:: Band 0 (2.633, 2.598, 2.565 GHz; 0.703, 0.764, 0.793 V)
+   :header-rows: 1
+
+   * - Element
+     - 110 C estimate (mS)
+     - Share (%)
+     - tt (mS)
+     - Share (%)
+     - slow (mS)
+     - Share (%)
+   * - Coil pi model
+     - 2.726
+     - 52.1
+     - 2.800
+     - 54.8
+     - 2.871
+     - 57.8
+   * - Straps outside the core
+     - 0.507
+     - 9.7
+     - 0.521
+     - 10.2
+     - 0.535
+     - 10.8
+   * - Bank, units off
+     - 0.158
+     - 3.0
+     - 0.151
+     - 3.0
+     - 0.144
+     - 2.9
+   * - Varactors
+     - 0.128
+     - 2.5
+     - 0.149
+     - 2.9
+     - 0.150
+     - 3.0
+   * - NMOS pair
+     - 0.499
+     - 9.5
+     - 0.405
+     - 7.9
+     - 0.324
+     - 6.5
+   * - PMOS pair, coupling capacitors and gate resistors
+     - 1.041
+     - 19.9
+     - 0.898
+     - 17.6
+     - 0.780
+     - 15.7
+   * - Buffer inputs
+     - 0.079
+     - 1.5
+     - 0.079
+     - 1.5
+     - 0.054
+     - 1.1
+   * - Feeds and straps inside the core
+     - 0.097
+     - 1.8
+     - 0.101
+     - 2.0
+     - 0.103
+     - 2.1
+   * - Fixed capacitors, bias block and the rest
+     - 0.002
+     - 0.03
+     - 0.002
+     - 0.04
+     - 0.002
+     - 0.05
+   * - Whole tank
+     - 5.237
+     - 100
+     - 5.106
+     - 100
+     - 4.965
+     - 100
+
+.. list-table:: Band 7 (2.204, 2.143, 2.085 GHz; 0.680, 0.709, 0.690 V)
+   :header-rows: 1
+
+   * - Element
+     - 110 C estimate (mS)
+     - Share (%)
+     - tt (mS)
+     - Share (%)
+     - slow (mS)
+     - Share (%)
+   * - Coil pi model
+     - 3.873
+     - 53.6
+     - 4.091
+     - 56.6
+     - 4.318
+     - 59.2
+   * - Straps outside the core
+     - 0.734
+     - 10.2
+     - 0.778
+     - 10.8
+     - 0.823
+     - 11.3
+   * - Bank, units on
+     - 0.305
+     - 4.2
+     - 0.319
+     - 4.4
+     - 0.390
+     - 5.3
+   * - Varactors
+     - 0.093
+     - 1.3
+     - 0.104
+     - 1.4
+     - 0.101
+     - 1.4
+   * - NMOS pair
+     - 0.590
+     - 8.2
+     - 0.478
+     - 6.6
+     - 0.384
+     - 5.3
+   * - PMOS pair, coupling capacitors and gate resistors
+     - 1.405
+     - 19.4
+     - 1.213
+     - 16.8
+     - 1.041
+     - 14.3
+   * - Buffer inputs
+     - 0.069
+     - 0.9
+     - 0.069
+     - 1.0
+     - 0.052
+     - 0.7
+   * - Feeds and straps inside the core
+     - 0.159
+     - 2.2
+     - 0.174
+     - 2.4
+     - 0.187
+     - 2.6
+   * - Fixed capacitors, bias block and the rest
+     - 0.001
+     - 0.02
+     - 0.001
+     - 0.02
+     - 0.001
+     - 0.02
+   * - Whole tank
+     - 7.228
+     - 100
+     - 7.226
+     - 100
+     - 7.296
+     - 100
+
+The coil and its outside straps take most of the loss in both bands. In band 7
+the bank's part is the seven switches (0.30 to 0.39 mS), and in band 0 it is
+the feed resistors of the off units. Of the PMOS pair's part, the gate
+resistors take 0.04 to 0.05 mS and the devices the rest. Inside the core the
+bank unit leads (Rbank), the tank straps and the varactor feeds take about a
+third each in band 7, while the ptail and vss paths carry no differential
+current. The pairs' output conductance rises with temperature, the PMOS
+devices from 1.00 mS at slow to 1.36 mS at 110 C in band 7 and the NMOS pair
+from 0.38 to 0.59 mS. The coil's part falls by about as much, because the
+band runs 6 % higher at the fast corner. The whole tank at 110 C is within 1 %
+of slow, so the small-signal loss does not explain why the amplitude falls
+when hot. What does is large-signal: the pairs spend more of each cycle in
+triode, and at the least-headroom instant at slow the conducting PMOS device
+has only about 0.1 V from source to drain (below). That is why the fix went
+into the tail current and vbp and not into the tank.
+
+Tail headroom by element
+------------------------
+
+The headroom bench (``benches/headroom.sp``, read by ``benches/headroom.py``)
+runs the whole IP from enable as the startup bench does, in bands 0 and 7 with
+vtune at 0.6 V, and splits vdd into six pieces. From the top they are the
+tail's VSD, the enable switch (tdrain to ptail), the ptail path inside the
+core (Rpath_ptail), the PMOS pair (ptail at the pair's sources to the tank
+common mode), the NMOS pair (the tank common mode to the pair's sources) and
+the vss path (Rpath_vss). The bench reads them at the tail's least VSD after
+the run has settled, which is the instant that tail_headroom reads, at the
+least VSD within the last 40 cycles, and as means over the settled cycles. At
+every instant they add up to vdd to within 1e-12 mV. The run was::
+
+   signoff sim benches/crossings.toml headroom --corner slow,slow_passives_bcs --samples 0 -j 1
+
+and took about 2 minutes a corner on one core.
+
+.. list-table:: At the tail's least VSD (mV)
+   :header-rows: 1
+
+   * - Piece
+     - slow, band 0
+     - slow, band 7
+     - slow_passives_bcs, band 0
+     - slow_passives_bcs, band 7
+   * - Tail VSD
+     - 186.2
+     - 172.2
+     - 237.1
+     - 211.0
+   * - Enable switch
+     - 2.1
+     - 2.6
+     - 2.2
+     - 2.7
+   * - Rpath_ptail
+     - 0.5
+     - 0.6
+     - 0.4
+     - 0.6
+   * - PMOS pair
+     - 482.1
+     - 475.9
+     - 445.4
+     - 445.4
+   * - NMOS pair
+     - 468.5
+     - 487.8
+     - 454.3
+     - 479.5
+   * - Rpath_vss
+     - 0.6
+     - 0.8
+     - 0.5
+     - 0.7
+
+.. list-table:: At the tail's least VSD in the last 40 cycles (mV)
+   :header-rows: 1
+
+   * - Piece
+     - slow, band 0
+     - slow, band 7
+     - slow_passives_bcs, band 0
+     - slow_passives_bcs, band 7
+   * - Tail VSD
+     - 236.8
+     - 202.3
+     - 275.5
+     - 237.8
+   * - Enable switch
+     - 2.2
+     - 2.7
+     - 2.3
+     - 2.8
+   * - Rpath_ptail
+     - 0.4
+     - 0.6
+     - 0.4
+     - 0.5
+   * - PMOS pair
+     - 446.7
+     - 442.1
+     - 414.2
+     - 413.8
+   * - NMOS pair
+     - 453.3
+     - 491.5
+     - 447.1
+     - 484.4
+   * - Rpath_vss
+     - 0.5
+     - 0.8
+     - 0.5
+     - 0.7
+
+.. list-table:: Means over the settled cycles (mV)
+   :header-rows: 1
+
+   * - Piece
+     - slow, band 0
+     - slow, band 7
+     - slow_passives_bcs, band 0
+     - slow_passives_bcs, band 7
+   * - Tail VSD
+     - 232.3
+     - 198.8
+     - 273.7
+     - 236.6
+   * - Enable switch
+     - 2.3
+     - 2.7
+     - 2.4
+     - 2.8
+   * - Rpath_ptail
+     - 0.4
+     - 0.6
+     - 0.4
+     - 0.6
+   * - PMOS pair
+     - 412.2
+     - 403.9
+     - 376.0
+     - 371.8
+   * - NMOS pair
+     - 492.3
+     - 533.4
+     - 487.2
+     - 527.7
+   * - Rpath_vss
+     - 0.4
+     - 0.6
+     - 0.4
+     - 0.6
+
+The least VSD falls on the first settled cycle, while the amplitude is still
+falling back from its start-up overshoot (0.743 V against 0.681 V in the last
+cycles in band 7 at slow). Over the last 40 cycles the tail keeps 202 mV in
+band 7 at slow, and nearly all of the difference is in the PMOS piece. At the
+least instant the conducting PMOS device has 105 mV from source to drain and
+the conducting NMOS device 117 mV, so both pairs are deep in triode at the
+peaks. The enable switch takes 2.6 mV and the two paths inside the core
+1.4 mV together. On commit 28fdb59 the enable switch took 15 mV at the same
+instant.
 
 Not run
 -------
@@ -484,4 +926,6 @@ The following were not run at the crossings: clock, push and the mismatch
 samples of duty_mismatch. Neither were ss at 110 C and ff at -20 C with 1.26 V,
 which the specification's list of crossings does not name. The fast corner
 itself was run only on the 110 C copy, so its rows stay pending until a PDK
-release with a corrected varactor model is installed.
+release with a corrected varactor model is installed. The loss bench was not
+run at fast_50c or at the crossings, and the headroom bench only at slow and
+slow_passives_bcs.

@@ -30,13 +30,28 @@ bank and, with it, the tail current. Band 0 has the bank off and the highest
 frequency, and band 7 has every unit on, the lowest frequency and the
 largest tail current.
 
-The bias block mirrors the 100 uA of ibias into the tail through an rppd and
-cap_cmim filter with a corner near 5 MHz. The filter capacitor is returned to
-vdd, so the tail's source-gate voltage does not follow supply steps. The tail
-is built from long-channel segments, 21 units always on and 1, 2 and 5 units
-switched by the band bits, giving about 2.4 mA in band 0 and 3.3 mA in band 7.
-A PMOS switch in series with the tail drain enables the oscillator, so the
-tail gate and its filter never move with en.
+The bias block mirrors ibias into the tail through an rppd and cap_cmim
+filter with a corner near 5 MHz. The filter capacitor is returned to vdd, so
+the tail's source-gate voltage does not follow supply steps. The tail is
+built from long-channel segments, 21 units always on and 1, 2 and 5 units
+switched by the band bits, giving about 2.4 mA in band 0 and 3.3 mA in band 7
+at tt. A PMOS switch in series with the tail drain enables the oscillator, so
+the tail gate and its filter never move with en. The switch is wide (4320 um)
+because every millivolt it drops comes off the tail's headroom at slow.
+
+The tail current is not a fixed multiple of ibias. An rppd of about 14 kohm
+across the reference diode's source-gate voltage takes about 30 % of ibias
+at tt. That voltage falls when the die is hot and in fast process, so the
+reference keeps more of ibias there, and the tail current in band 7 runs
+from 3.12 mA at slow to 3.66 mA at ff and 110 C (ptail held at 0.9 V). The
+pairs spend more of each cycle in triode when hot, and the extra current
+holds the amplitude there without costing headroom when cold. In the same
+way vbp is set by an rppd in series with an rsil resistor, whose positive
+temperature coefficient lowers vbp when cold, where the tail needs headroom,
+and raises it when hot, where the PMOS pair needs it to stay out of triode.
+Because the current now depends on the rppd's spread as well as on ibias,
+the tail runs about 10 % lower with passives bcs at slow, where the tank has
+the most amplitude to spare.
 
 Each tank node drives an AC-coupled inverter that is self-biased at its trip
 point through an rhigh feedback resistor, followed by an output inverter sized
@@ -124,12 +139,14 @@ Every figure on this page is marked with its source:
 * M, the Verilog-A model (``model/oravo_vco.va``), whose parameters come from
   block runs at the same corner.
 
-Unless stated otherwise, E and M figures come from the ``signoff run`` of
-each configuration that ``.ci/run`` made on a clean clone of commit 2d2f088,
-and S figures from the ``signoff run --only spec`` of commit ebb9f37 on the
-schematics alone, before the core was drawn (README, Results). The plots are
-drawn by ``make plots`` from the same CI run, with the model's tuning curves
-run on commit c47deb8, and doc/plots.rst records what each was drawn from.
+Unless stated otherwise, every figure comes from the ``signoff run`` of
+each configuration that ``.ci/run`` made on a clean clone of commit 5446410,
+whose run tree records that commit (README, Results). The buffer's loop is
+marked S because that bench runs the buffer schematic alone. The plots are
+drawn by ``make plots`` from the same run tree, with the model's tuning
+curves run on the same commit, and doc/plots.rst records what each was drawn
+from. The figures of the earlier releases, with their commits, are in
+doc/layout_cost.rst and doc/failures.rst.
 
 The specification's fast corner is ff, 1.26 V and 110 C. It is not
 simulated, because the installed PDK's sg13_hv_svaricap model gives its well
@@ -144,10 +161,12 @@ Results at each corner
 ----------------------
 
 Each figure is the worst over the runs at that corner, against the
-specification's limit. Own rows of ours are marked so. The 110 C estimate
-for the model and pnoise rows comes from ``make hot110`` with
-``BENCHES="model pnoise"`` on commit c47deb8, and the others from
-``make hot110`` on commit d413d23 (doc/crossings.rst).
+specification's limit. Own rows of ours are marked so. Every amplitude is
+read over the last 40 cycles of its run and only once its settling check has
+passed (its mean peak moved by at most 1 mV from the 40 cycles before). The
+110 C estimate comes from the 110 C copy on commit 5446410, the start-up,
+tuning and buffer rows from ``make crossings`` and the others from
+``make hot110`` with ``BENCHES="push clock model pnoise"`` (doc/crossings.rst).
 
 .. list-table::
    :header-rows: 1
@@ -163,35 +182,35 @@ for the model and pnoise rows comes from ``make hot110`` with
    * - start-up, amplitude within 10 % (ns after en)
      - at most 200
      - E
-     - 66.7
-     - 70.3
+     - 64.6
+     - 70.6
      - not simulated
-     - 64.0
-     - 68.8
+     - 61.9
+     - 63.6
    * - start-up, frequency within 0.5 % (ns after en)
      - at most 200
      - E
-     - 10.2
-     - 24.8
+     - 10.4
+     - 22.2
      - not simulated
-     - 28.4
-     - 23.4
+     - 30.9
+     - 28.5
    * - lowest frequency reached (GHz)
      - at most 2.2
      - E
      - 2.101
-     - 2.051
+     - 2.050
      - not simulated
      - 2.152
-     - 2.157
+     - 2.156
    * - highest frequency reached (GHz)
      - at least 2.6
      - E
      - 2.688
      - 2.651
      - not simulated
-     - 2.726
-     - 2.729
+     - 2.725
+     - 2.725
    * - gaps between bands in 2.2 to 2.6 GHz (MHz)
      - 0
      - E
@@ -200,54 +219,54 @@ for the model and pnoise rows comes from ``make hot110`` with
      - not simulated
      - 0
      - 0
-   * - differential tank amplitude, least (V peak)
+   * - differential tank amplitude, least, settled (V peak)
      - at least 0.6
      - E
-     - 0.683
-     - 0.681
+     - 0.685
+     - 0.662
      - not simulated
-     - 0.661
-     - 0.611
+     - 0.674
+     - 0.659
    * - supply pushing, largest (MHz/V)
      - at most 80, stretch 30
      - E
      - 13.4
-     - 13.0
+     - 12.3
      - not simulated
-     - 12.7
-     - 10.5
+     - 13.2
+     - 11.9
    * - supply current, enabled (mA)
      - at most 8 at tt
      - E
-     - 3.13
-     - 2.92
+     - 3.21
+     - 2.95
      - not simulated
-     - 3.34
-     - 
+     - 3.49
+     - 3.68
    * - output swing (% of vdd)
      - at least 90
      - E
      - 103.9
      - 106.1
      - not simulated
-     - 102.3
-     - 101.7
+     - 102.4
+     - 101.9
    * - clock valid after en (ns)
      - at most 200
      - E
-     - 11.9
-     - 28.7
+     - 11.6
+     - 26.3
      - not simulated
-     - 5.6
-     - 5.3
+     - 6.3
+     - 5.9
    * - duty cycle, 16 mismatch samples (%)
      - 47 to 53, tt
      - E
-     - 49.59 to 50.93
-     - 
-     - 
-     - 
-     - 
+     - 50.16 to 51.11
+     -
+     -
+     -
+     -
    * - buffer self-bias loop phase margin (deg)
      - at least 60
      - S
@@ -255,39 +274,39 @@ for the model and pnoise rows comes from ``make hot110`` with
      - 77.0
      - 78.6
      - 78.1
-     - 
+     -
    * - phase noise at 1 MHz, estimate (dBc/Hz)
      - at most -105, stretch -115
      - M and E
-     - -119.6
-     - -121.1
+     - -119.7
+     - -121.0
      - not simulated
-     - -117.1
-     - -116.6
+     - -117.3
+     - -117.2
    * - model frequency against transistors (%)
      - at most 1
      - M and E
-     - 0.195
-     - 0.238
+     - 0.176
+     - 0.229
      - not simulated
-     - 0.131
-     - 0.097
+     - 0.136
+     - 0.154
    * - tail headroom, least source-drain voltage (V), own row
      - at least 0.15
      - E
-     - 0.269
-     - 0.155
+     - 0.273
+     - 0.172
      - not simulated
-     - 0.392
-     - 0.422
+     - 0.387
+     - 0.391
    * - core alone, amplitude in bands 0 and 7 (V peak)
      - at least 0.6
      - E
-     - 0.756, 0.704
-     - 0.799, 0.704
+     - 0.764, 0.709
+     - 0.793, 0.690
      - not simulated
-     - 0.699, 0.680
-     - 
+     - 0.716, 0.696
+     -
 
 The buffer's loop is simulated on the buffer schematic alone, which holds no
 varactor, so it runs at 110 C as well. The supply current is held to its
@@ -303,7 +322,8 @@ The bias block runs whenever vdd and ibias are present, so the tail's gate
 filter is charged and vbp is set before en rises. While en is low the tail's
 series switch is open, each buffer's first inverter is pulled up and both
 outputs are held low. Most of the current drawn while disabled is the vbp
-generator's (four mirror units of ibias/7 into its resistor, about 57 uA).
+generator's (four mirror units, each carrying about a sixth of the
+reference current, into its resistor, about 60 uA).
 
 When en rises the tail current flows at once. The coil's unequal shunt
 capacitances turn the common-mode step into a differential one, so the
@@ -326,36 +346,36 @@ the divider in reset for 50 ns after en covers every corner simulated.
      - slow
      - fast_50c
    * - supply current, enabled, band 3 (mA)
-     - 3.13
-     - 2.92
-     - 3.34
+     - 3.21
+     - 2.95
+     - 3.49
    * - supply current, disabled (uA)
-     - 61.7
-     - 61.1
-     - 62.9
+     - 63.9
+     - 61.8
+     - 68.8
    * - outp and outn while disabled, highest (mV)
      - 0.0001
      - 0.0000
      - 0.0014
    * - both outputs high together after en (ns)
-     - 7.1
-     - 17.9
-     - 4.0
+     - 7.9
+     - 16.6
+     - 4.8
    * - clock valid after en, worst of three clock points (ns)
-     - 11.9
-     - 28.7
-     - 5.6
+     - 11.6
+     - 26.3
+     - 6.3
    * - frequency within 0.5 % after en, bands 0 and 7 (ns)
-     - 7.4, 10.2
-     - 15.3, 24.8
-     - 27.4, 28.4
+     - 9.2, 10.4
+     - 15.3, 22.2
+     - 29.4, 30.9
    * - amplitude within 10 % after en, bands 0 and 7 (ns)
-     - 45.2, 66.7
-     - 41.8, 70.3
-     - 47.2, 64.0
+     - 43.2, 64.6
+     - 41.0, 70.6
+     - 45.5, 61.9
 
 The currents exclude the 100 uA that ibias brings in. The enabled current is
-taken over the last 40 ns of a 200 ns run in band 3 at vtune 0.6 V, and the
+taken over the last 40 ns of a 275 ns run in band 3 at vtune 0.6 V, and the
 disabled current over 2 to 9.5 ns of the same run, before en rises at 10 ns
 (clock bench). The tail current grows with the band code, from about 2.4 mA
 in band 0 to 3.3 mA in band 7 at tt.
@@ -368,7 +388,7 @@ Tuning
 ------
 
 The frequency rises with vtune in every band. Each band covers 4 to 7 % of
-its centre frequency, and neighbouring bands overlap by 1.7 to 3.9 % of
+its centre frequency, and neighbouring bands overlap by 1.7 to 3.8 % of
 their frequency, so the range from 2.2 to 2.6 GHz is covered at every corner
 simulated with no gap. The tuning gain falls from band 0 to band 7 because the varactor is a
 smaller share of the tank there. The table gives each band's frequency at
@@ -389,55 +409,55 @@ source E).
      - 2.524 to 2.688
      - 205
      - 2.498 to 2.651
-     - 191
-     - 2.545 to 2.726
-     - 226
+     - 192
+     - 2.545 to 2.725
+     - 225
    * - 1
      - 2.449 to 2.599
      - 188
-     - 2.418 to 2.557
-     - 173
-     - 2.477 to 2.644
-     - 208
+     - 2.417 to 2.556
+     - 174
+     - 2.477 to 2.643
+     - 207
    * - 2
      - 2.377 to 2.514
      - 172
-     - 2.341 to 2.467
+     - 2.340 to 2.467
      - 158
-     - 2.411 to 2.564
-     - 192
+     - 2.410 to 2.563
+     - 191
    * - 3
      - 2.315 to 2.442
      - 159
-     - 2.275 to 2.391
-     - 145
-     - 2.353 to 2.496
-     - 178
+     - 2.274 to 2.390
+     - 146
+     - 2.353 to 2.495
+     - 177
    * - 4
      - 2.254 to 2.370
      - 146
      - 2.210 to 2.316
-     - 132
-     - 2.296 to 2.427
+     - 133
+     - 2.295 to 2.427
      - 164
    * - 5
      - 2.200 to 2.308
      - 136
      - 2.153 to 2.251
-     - 122
-     - 2.245 to 2.368
-     - 154
+     - 123
+     - 2.245 to 2.367
+     - 153
    * - 6
      - 2.148 to 2.249
      - 126
-     - 2.099 to 2.190
+     - 2.098 to 2.189
      - 114
-     - 2.196 to 2.311
-     - 144
+     - 2.196 to 2.310
+     - 143
    * - 7
      - 2.101 to 2.196
      - 118
-     - 2.051 to 2.135
+     - 2.050 to 2.135
      - 106
      - 2.152 to 2.260
      - 135
@@ -446,13 +466,18 @@ The gain is not constant across a band. The model's curves below show it
 falling towards vtune 0.2 V, where the varactors approach their largest
 capacitance. The curves are drawn from the Verilog-A model (source M), and
 the circles are the transistor runs at the ends of each band (source E). The
-model's curves pass within 0.23 % of every transistor point.
+model's curves pass within 0.24 % of every transistor point.
 
 .. image:: tuning.png
 
-The differential tank amplitude stays between 0.66 and 0.84 V peak over every
-band and tuning end at the corners simulated (tune bench, source E). It is
-smallest in band 7 at vtune 0.2 V.
+The differential tank amplitude stays between 0.66 and 0.83 V peak over every
+band and tuning end at tt, slow and fast_50c (tune bench, source E). Each
+figure is the mean peak over the last 40 cycles of a 275 ns run, accepted
+once it has moved by at most 1 mV from the 40 cycles before. It is smallest
+in band 7 at vtune 0.2 V, 0.662 V at slow with a drift of -0.67 mV. Band 7
+is where the tank loses most, and the tail current that rises with
+temperature keeps it above 0.63 V at every crossing and at 0.659 V in the
+110 C estimate (doc/crossings.rst).
 
 Supply pushing
 --------------
@@ -463,7 +488,7 @@ referred to vss, so a supply step lands across the tail and moves the tank
 little. The table gives the magnitude of the change between 1.14 and 1.26 V
 at vtune 0.6 V, from the settled frequency at each supply (push bench,
 source E). The largest, 13.4 MHz/V in band 0 at tt, is within the 30 MHz/V
-stretch goal. The 110 C estimate is at most 10.5 MHz/V.
+stretch goal. The 110 C estimate is at most 11.9 MHz/V.
 
 .. list-table::
    :header-rows: 1
@@ -479,31 +504,31 @@ stretch goal. The 110 C estimate is at most 10.5 MHz/V.
      - 7
    * - tt (MHz/V)
      - 13.4
-     - 12.5
-     - 11.3
-     - 10.3
-     - 10.2
-     - 9.2
-     - 8.1
-     - 7.2
+     - 12.6
+     - 11.5
+     - 10.6
+     - 10.6
+     - 9.6
+     - 8.6
+     - 7.8
    * - slow (MHz/V)
-     - 13.0
-     - 11.0
-     - 8.9
-     - 7.6
-     - 7.2
-     - 6.4
-     - 5.7
-     - 3.5
-   * - fast_50c (MHz/V)
-     - 12.7
      - 12.3
-     - 11.6
-     - 11.1
-     - 11.1
      - 10.5
-     - 9.9
-     - 9.3
+     - 8.5
+     - 7.2
+     - 6.7
+     - 5.8
+     - 5.1
+     - 3.2
+   * - fast_50c (MHz/V)
+     - 13.2
+     - 12.8
+     - 12.2
+     - 11.7
+     - 11.7
+     - 11.2
+     - 10.6
+     - 10.1
 
 .. image:: pushing.png
 
@@ -523,17 +548,17 @@ vtune 1.0 V (the fastest clock) and band 7 at vtune 0.2 V (the slowest).
      - slow
      - fast_50c
    * - duty cycle, nominal, over outp and outn and the three points (%)
-     - 50.29 to 50.77
-     - 49.51 to 49.78
-     - 50.68 to 51.06
+     - 50.32 to 50.81
+     - 49.51 to 49.75
+     - 50.72 to 51.09
    * - duty cycle, 16 mismatch samples, band 0 at vtune 1.0 V (%)
-     - 49.59 to 50.93
+     - 50.16 to 51.11
      - 
      - 
    * - swing, least (% of vdd)
      - 103.9
      - 106.1
-     - 102.3
+     - 102.4
 
 The mismatch samples run with the kit's mismatch models and fixed seeds, at
 tt only, and only at the point that bounds the duty cycle. The swing can
@@ -562,8 +587,8 @@ equation (pnoise bench). For each band the bench takes:
 Leeson's equation without a flicker corner then gives the single-sideband
 noise at 1 MHz offset,
 L = 10 log10( (2 F k T / Psig) (1 + (f0 / (2 QL df))^2) ).
-For example, band 3 at tt has f0 = 2.368 GHz, QL = 5.43, G = 6.07 mS,
-F = 3.32 and A = 0.678 V, so Psig = 1.40 mW and L = -120.3 dBc/Hz.
+For example, band 3 at tt has f0 = 2.367 GHz, QL = 5.39, G = 6.11 mS,
+F = 3.36 and A = 0.693 V, so Psig = 1.47 mW and L = -120.4 dBc/Hz.
 
 .. list-table::
    :header-rows: 1
@@ -574,28 +599,28 @@ F = 3.32 and A = 0.678 V, so Psig = 1.40 mW and L = -120.3 dBc/Hz.
      - fast_50c (dBc/Hz)
      - 110 C estimate (dBc/Hz)
    * - 0
-     - -119.6
-     - -121.1
-     - -117.1
-     - -116.6
+     - -119.7
+     - -121.0
+     - -117.3
+     - -117.2
    * - 3
-     - -120.3
-     - -121.6
+     - -120.4
+     - -121.5
+     - -118.4
      - -118.2
-     - -117.5
    * - 7
-     - -121.1
+     - -121.3
      - -122.3
-     - -119.4
-     - -118.6
+     - -119.6
+     - -119.3
 
-QL is 5.0 to 5.9 at tt and F is 3.2 to 3.5 (3.9 to 4.8 at fast_50c). The
+QL is 4.9 to 5.8 at tt and F is 3.2 to 3.6 (3.9 to 4.8 at fast_50c). The
 poly resistors on the tank (the PMOS gate resistors and the bank feeds) make
 noise in the .noise run, and the bench fails if any of them is silent. Their
 share of S is 0.3 to 1.1 %. The estimate leaves out the large-signal loss of
 the pairs in triode, the noise that the switching pairs fold in from the tail
 and from 2 f0, and flicker noise, so the real figure will be worse. The
-margin to the -105 dBc/Hz limit is 12.1 dB at its smallest (11.6 dB in the
+margin to the -105 dBc/Hz limit is 12.3 dB at its smallest (12.2 dB in the
 110 C estimate).
 
 Behavioural model
@@ -636,32 +661,32 @@ and the whole IP as transistors at bands 0, 3 and 7, vtune 0.6 V.
      - Transistor amplitude (V)
    * - tt
      - 0, 3, 7
-     - 2.6004, 2.3676, 2.1398
-     - 2.5984, 2.3722, 2.1433
-     - +0.08, -0.19, -0.16
-     - 0.712, 0.678, 0.659
-     - 0.752, 0.718, 0.696
+     - 2.6002, 2.3674, 2.1396
+     - 2.5976, 2.3716, 2.1428
+     - +0.10, -0.18, -0.15
+     - 0.725, 0.693, 0.674
+     - 0.764, 0.731, 0.709
    * - slow
      - 0, 3, 7
-     - 2.5651, 2.3188, 2.0815
-     - 2.5655, 2.3243, 2.0856
-     - -0.02, -0.24, -0.19
-     - 0.740, 0.687, 0.652
-     - 0.795, 0.739, 0.694
+     - 2.5645, 2.3182, 2.0810
+     - 2.5647, 2.3235, 2.0848
+     - -0.01, -0.23, -0.18
+     - 0.738, 0.685, 0.650
+     - 0.793, 0.736, 0.690
    * - fast_50c
      - 0, 3, 7
-     - 2.6326, 2.4198, 2.1994
-     - 2.6302, 2.4199, 2.2023
-     - +0.09, -0.00, -0.13
-     - 0.671, 0.655, 0.649
-     - 0.696, 0.679, 0.674
+     - 2.6320, 2.4197, 2.1986
+     - 2.6285, 2.4185, 2.2011
+     - +0.14, +0.05, -0.12
+     - 0.692, 0.677, 0.672
+     - 0.716, 0.700, 0.696
 
-The frequency agrees within 0.24 % at every corner simulated. The model's
-amplitude reads 3.5 to 7 % low, which makes the phase-noise estimate 0.3 to
-0.6 dB pessimistic. When the band capacitance is taken from the small-signal
+The frequency agrees within 0.23 % at every corner simulated, and within
+0.16 % in the 110 C estimate. The model's amplitude reads 3.3 to 6.9 % low,
+which makes the phase-noise estimate 0.3 to 0.6 dB pessimistic. When the band capacitance is taken from the small-signal
 .ac alone, the error grows to 0.6 %, which is why the bench drives the core
 at the oscillation amplitude. The imax that fits the driven core is about
-2.8 times the tail current, because the complementary pair's conductance
+2.9 to 3.3 times the tail current, because the complementary pair's conductance
 falls more slowly with amplitude than a tail-limited tanh would, so imax is
 an effective value and not the tail current.
 
@@ -697,5 +722,7 @@ prints. In this release they are:
   fast_50c and the 110 C estimate in its place;
 * the core's added capacitance, 131 fF against a layout budget of 100 fF a
   node, after three layout attempts;
-* the amplitude at two 110 C crossings of the estimate copy, 0.597 and
-  0.598 V against 0.6 V (doc/crossings.rst).
+* a settling check on the frequency figures. The model's band 3 run still
+  moves by 330 ppm between its last two 40-cycle windows at tt, and the
+  transistor runs by at most 55 ppm, and no bench refuses a frequency that
+  still moves.

@@ -8,7 +8,8 @@ cases (R1 to R3) came from a later reading of the plan and was checked against
 the first-cut schematic. A third set (L1 to L8) came from a reading of the
 first cut's netlists and waveforms and of the plan's layout, hot corner and
 simulation time sections, and is repaired in the drawn-core release. L9 is
-answered in the datasheet. Figures quoted here are from the schematic, at the
+answered in the datasheet, and L10 came from reading the tune and startup
+benches' figures side by side on the extracted core. Figures quoted here are from the schematic, at the
 corner named, in the run named in the README's results table unless stated.
 
 .. list-table::
@@ -57,7 +58,8 @@ corner named, in the run named in the README's results table unless stated.
      - The simulation budget counted half the runs.
      - serious
      - Each band of the push row is its own run; tune and push runs end at
-       150 ns; one slow-corner transient of the whole IP was timed.
+       150 ns; one slow-corner transient of the whole IP was timed. The tune
+       runs now end at 275 ns, where the amplitude has settled (L10).
      - the whole signoff run in CI, with its time in the README.
    * - DR6
      - Start-up was run only in band 3.
@@ -148,9 +150,11 @@ corner named, in the run named in the README's results table unless stated.
        wells, and doc/crossings.rst records the figures as a 110 C estimate.
        On the drawn core the estimate first gave 0.595 V in band 7 at
        vtune_min, 5 mV short. The band-2 tail segment went from four to five
-       devices, which lifts bands 4 to 7 only, and the estimate now gives
-       0.611 V with every other row met (doc/failures.rst).
-     - make hot110, doc/crossings.rst
+       devices, which lifts bands 4 to 7 only, and the estimate gave
+       0.611 V, which was 0.597 V once read settled (L10). The bias block
+       now raises the tail current and vbp when hot, and the estimate gives
+       0.659 V, with 0.647 V at ff, 1.14 V and 110 C (doc/failures.rst).
+     - make hot110 and make crossings, doc/crossings.rst
    * - L3
      - Strap resistance and capacitance inside the core could use up the
        amplitude margin in band 7.
@@ -161,10 +165,12 @@ corner named, in the run named in the README's results table unless stated.
        adds 131 fF to ground on tp, over the 100 fF budget (signoff/pending),
        and 60 fF between tp and tn. CT1 and CT2 were cut from 15.5 to 13 um
        to re-centre the range. On the extracted core, with the band-2 tail
-       segment widened for 110 C (L2), the tune bench gives 0.683 V at tt,
+       segment widened for 110 C (L2), the tune bench gave 0.683 V at tt,
        0.681 V at slow and 0.661 V at fast_50c in band 7 at vtune_min, the
        least of every band and tuning end, against 0.684, 0.678 and 0.666 V
-       on the schematic before the core was drawn (README's results).
+       on the schematic before the core was drawn, all read at 150 ns before
+       the amplitude settled (L10). With the bias block of commit 5446410
+       the settled figures are 0.685, 0.662 and 0.674 V (README's results).
      - layout/extract.py prints each strap's resistance and the capacitance
        added per tank node; rows amplitude and core_amplitude on the
        extracted core.
@@ -175,9 +181,11 @@ corner named, in the run named in the README's results table unless stated.
      - The extracted netlist carries the ptail and vss paths from the pins
        to the 44 source columns, 0.191 and 0.192 ohm, with at least 220 cuts
        at every via level. tail_headroom on the extracted core was 0.165 V at
-       slow before the band-2 tail segment was widened (L2) and is 0.155 V
-       since, with 0.269 V at tt (README's results). The schematic gave
-       0.163 V at slow before the core was drawn.
+       slow before the band-2 tail segment was widened (L2) and 0.155 V
+       after it. The wider enable switch and a vbp that falls when cold
+       (doc/failures.rst) give 0.172 V at slow and 0.273 V at tt (README's
+       results). The schematic gave 0.163 V at slow before the core was
+       drawn.
      - row tail_headroom on the extracted core; layout/extract.py prints the
        path resistance and the cuts per via level.
    * - L5
@@ -234,3 +242,19 @@ corner named, in the run named in the README's results table unless stated.
        asks for the divider to be held in reset for 50 ns after en.
      - clock bench figures both_high_ns and settle_ns (row clock_settle);
        doc/datasheet.rst, Enable, start-up and supply current.
+   * - L10
+     - The amplitude row read the tune bench 150 ns after the start, before
+       the amplitude had settled. Band 7 at vtune_min read 0.683 V at tt
+       against 0.665 V settled (extracted core), and at 110 C the settled 0.597 V missed the
+       0.6 V row that the tables showed as met.
+     - serious
+     - measure.py refuses an amplitude whose mean peak over the last 40
+       cycles moved by more than 1 mV from the 40 cycles before, and prints
+       the drift beside every amplitude. The tune, startup and core_tank
+       decks, band 3 of the clock bench and the model bench's transistor
+       runs stop at 275 ns, and the push bench prints no amplitude. The hot
+       amplitude was then raised in the bias block (doc/failures.rst).
+     - row amplitude (tune.amp_vpk beside amp_drift_mv) at tt, slow and
+       fast_50c, and core_amplitude, in the README's CI run; the 110 C
+       runs of ``make crossings`` (doc/crossings.rst); the settling cases in
+       tests/test_measure.py.

@@ -129,6 +129,78 @@ vtune_min then reached 0.611 V at 1.26 V and 0.597 V at 1.14 V, and the
 startup bench at slow kept 0.155 V of tail headroom in band 7. A four and a
 half unit segment (180 um devices) gave 0.603 V, 0.589 V and 0.160 V.
 
+Amplitude read before it settled
+--------------------------------
+
+The amplitude row read the tune bench's mean peak over the last 40 cycles of
+a 150 ns run. The tail's bias is then still recovering from its step at
+enable, with a time constant of about 45 ns at tt and slow and 38 ns at
+fast_50c, and the amplitude falls while it recovers. On the extracted core of
+commit 28fdb59, band 7 at vtune_min read 0.683 V at tt, 0.681 V at slow and
+0.661 V at fast_50c after 150 ns, against 0.665, 0.660 and 0.647 V from
+500 ns runs of the same point. Even the 250 ns startup bench read about 2 mV
+high. No bench compared its last cycles with the ones before, so the error
+showed only when the tune and startup figures were set side by side, and the
+110 C estimate of 0.611 V was really 0.597 V.
+
+measure.py now refuses an amplitude whose mean per-cycle peak over the last
+40 cycles differs by more than 1 mV from that of the 40 cycles before, and
+prints the difference beside every amplitude (amp_drift_mv, and
+amp_bB_END_drift_mv for each tune point). While the bias recovers, a figure
+lies about twice its drift from the final value, so an accepted figure is
+within about 2.5 mV of it. The tune, startup and core_tank decks, the band 3
+point of the clock bench and the model bench's transistor runs now stop at
+275 ns, where band 7 at slow drifts by 0.6 to 0.7 mV. At 250 ns it drifted
+by 1.2 mV and failed. The push bench still stops at 150 ns because it needs
+only the frequency, and it no longer prints an amplitude.
+
+Band 7 amplitude at 110 C, second round
+---------------------------------------
+
+Read settled, band 7 at vtune_min gave 0.597 V at ff, 1.26 V and 110 C and
+0.584 V at ff, 1.14 V and 110 C with passives bcs (110 C copy), while the
+tail kept 0.155 V at slow. All the figures in this section come from the
+startup bench in scratch copies of commit 28fdb59 with the bias netlist
+edited, the amplitude at vtune 0.2 V and the headroom at 0.6 V, in bands 0
+and 7. With the bench's ibias moved by -5% at slow and +10% at 110 C, each
+percent of tail current cost 3.5 mV of headroom at slow and gave 0.8% of
+amplitude at 110 C. The tail current was a fixed 24 to 32 times ibias at
+every corner, so more amplitude when hot meant less headroom when cold. The
+loss bench later showed why the amplitude falls when hot: the small-signal
+loss of the tank in band 7 is within 1% of slow at 110 C, and the loss comes
+from the pairs spending more of each cycle in triode (doc/crossings.rst).
+
+First attempt, a tail current that rises when hot. An rppd of about
+14 kohm (RPT) across the reference's VSG takes part of ibias. VSG falls by
+about 0.6 mV/K, and by 0.17 V from ss at -20 C to ff at 110 C, so the
+reference keeps more current when hot and in fast process. MREF went from 28
+to 19 fingers to restore the ratio, and the enable switch from 720 to
+2160 um, which took its drop at slow from 17.6 to 6 mV. Band 7 reached
+0.644 V in the 110 C estimate and 0.631 V at ff, 1.14 V and 110 C, and the
+tail kept 0.166 V at slow. The margins stayed small because of the
+resistor's 10% spread. At slow with passives bcs, RPT takes 10% more
+current, so the tail current fell 10% and band 7 fell from 0.717 to 0.643 V.
+A stronger coefficient would have moved the amplitude floor from the hot
+corners to that one. The reference's 1/gm also rose with its lower current,
+which moved the tail filter's pole from 5.0 to 4.2 MHz and the amplitude's
+settling in band 7 at slow from 74 to 86 ns.
+
+Second attempt. The enable switch went to 4320 um (3 mV at slow) and RF from
+3.4 to 1.8 um, which put the pole back at 4.8 to 5.0 MHz. The tail kept
+0.171 V at slow, but the hot amplitude did not move (0.642 V). Moving RV by
+10% either way showed the other handle: each 10% of vbp gives 2.4% of
+amplitude at 110 C and costs 10 mV of headroom at slow.
+
+Third attempt, kept. RV was split into 10 um of rppd and 80 um of rsil,
+whose +3100 ppm/K makes vbp about 7% lower at -20 C and 5% higher at 110 C
+than RV alone. With MREF at 95 um the tail kept 0.178 V at slow, but band 7
+reached only 0.637 V at ff, 1.14 V and 110 C. At 93.1 um (19 fingers of
+4.9 um) band 7 gave 0.661 V at ff, 1.26 V, 0.648 V at ff, 1.14 V and 0.686 V
+at ff, 1.26 V with passives wcs, all at 110 C, and 0.664 V at slow, while
+the tail kept 0.171 V at slow and 0.210 V at slow with passives bcs, where
+band 7 gave 0.641 V. The settled figures of the kept design, from recorded
+runs, are in doc/crossings.rst and the README.
+
 Push settling fit at the slow corner
 ------------------------------------
 

@@ -19,35 +19,37 @@ Oravo is a 2.2 to 2.6 GHz LC voltage-controlled oscillator on IHP SG13G2, built 
 
 ## Results
 
-Every transistor row is judged on the drawn core's extracted netlist (our own, written by `layout/extract.py` from the GDS), with the bias block and the buffers as schematics and the coil model and wire loads outside the core. The extracted (E) and model (M) figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 2d2f088, and each is the worst over its runs at that corner. The schematic (S) figures come from a `signoff run --only spec` of commit ebb9f37 on the schematics alone, before the core was drawn (CT1 and CT2 at 15.5 um, four devices in the band-2 tail segment), with the push figures measured again from that run's waveforms by the current `benches/measure.py`. `doc/layout_cost.rst` sets the S and E columns side by side with the parasitics.
+Every transistor row is judged on the drawn core's extracted netlist (our own, written by `layout/extract.py` from the GDS), with the bias block and the buffers as schematics and the coil model and wire loads outside the core. The extracted (E) and model (M) figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 5446410, whose run tree records that commit, and each is the worst over its runs at that corner. Every amplitude is the mean peak over the last 40 cycles of its run, accepted only when it moved by at most 1 mV from the 40 cycles before. The schematic figures of the release before the core was drawn, with their commits, are in `doc/layout_cost.rst`.
 
-The fast corner (ff, 1.26 V, 110 C) cannot be simulated, because the PDK's svaricap model gives a NaN capacitance above about 52.5 C and every run with the varactor stops at its first time point. Its rows are listed in `signoff/pending`, and fast_50c (ff, 1.26 V, 50 C, bcs) stands in. The 110 C column is an estimate from `make hot110`, which runs the extracted core on a copy whose varactor substrate pins are tied to their wells (`doc/crossings.rst`), on commit d413d23, and for the model and pnoise rows on commit c47deb8. The sign-off verdict is SIGNOFF OPEN for both configurations.
+The fast corner (ff, 1.26 V, 110 C) cannot be simulated, because the PDK's svaricap model gives a NaN capacitance above about 52.5 C and every run with the varactor stops at its first time point. Its rows are listed in `signoff/pending`, and fast_50c (ff, 1.26 V, 50 C, bcs) stands in. The 110 C column is an estimate on a copy of the extracted core whose varactor substrate pins are tied to their wells, from `make crossings` (startup, tune and bufloop) and `make hot110` (push, clock, model and pnoise), both on commit 5446410 (`doc/crossings.rst`). The sign-off verdict is SIGNOFF OPEN for both configurations.
 
-| Row | Limit | tt S | tt E | slow S | slow E | fast_50c S | fast_50c E | fast 110 C estimate |
-|---|---|---|---|---|---|---|---|---|
-| startup_amplitude (ns) | at most 200 | 64.0 | 66.7 | 65.9 | 70.3 | 61.2 | 64.0 | 68.8 |
-| startup_frequency (ns) | at most 200 | 10.3 | 10.2 | 19.3 | 24.8 | 32.3 | 28.4 | 23.4 |
-| cover_low (GHz) | at most 2.2 | 2.082 | 2.101 | 2.025 | 2.051 | 2.139 | 2.152 | 2.157 |
-| cover_high (GHz) | at least 2.6 | 2.707 | 2.688 | 2.656 | 2.651 | 2.760 | 2.726 | 2.729 |
-| cover_gaps (MHz) | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| amplitude (V peak) | at least 0.6 | 0.684 | 0.683 | 0.678 | 0.681 | 0.666 | 0.661 | 0.611 |
-| pushing (MHz/V) | at most 80, stretch 30 | 14.8 | 13.4 | 14.9 | 13.0 | 14.2 | 12.7 | 10.5 |
-| supply_current (mA) | at most 8, tt only | 3.13 | 3.13 | | | | | |
-| clock_typical (% of vdd) | at least 90, tt only | 103.9 | 103.9 | | | | | |
-| clock (% of vdd) | at least 90 | 103.9 | 103.9 | 106.1 | 106.1 | 102.4 | 102.3 | 101.7 |
-| clock_settle (ns) | at most 200 | 11.7 | 11.9 | 28.6 | 28.7 | 5.2 | 5.6 | 5.3 |
-| duty_mismatch (%) | 47 to 53, 16 samples at tt | 49.43 to 50.78 | 49.59 to 50.93 | | | | | |
-| buffer_stability (deg) | at least 60 | 76.9 | 76.9 | 77.0 | 77.0 | 78.1 | 78.1 | 78.6 |
-| phase_noise (dBc/Hz), estimate from .noise and Leeson's equation, M and E | at most -105, stretch -115 | | -119.6 | | -121.1 | | -117.1 | -116.6 |
-| model_frequency (%), M against E | at most 1 | | 0.195 | | 0.238 | | 0.131 | 0.097 |
-| tail_headroom (V), own row | at least 0.15 | 0.276 | 0.269 | 0.163 | 0.155 | 0.396 | 0.392 | 0.422 |
-| tail_headroom_slow (V), own row | at least 0.15, slow only | | | 0.163 | 0.155 | | | |
+| Row | Limit | tt | slow | fast_50c | fast 110 C estimate |
+|---|---|---|---|---|---|
+| startup_amplitude (ns) | at most 200 | 64.6 | 70.6 | 61.9 | 63.6 |
+| startup_frequency (ns) | at most 200 | 10.4 | 22.2 | 30.9 | 28.5 |
+| cover_low (GHz) | at most 2.2 | 2.101 | 2.050 | 2.152 | 2.156 |
+| cover_high (GHz) | at least 2.6 | 2.688 | 2.651 | 2.725 | 2.725 |
+| cover_gaps (MHz) | at most 0 | 0 | 0 | 0 | 0 |
+| amplitude (V peak) | at least 0.6 | 0.685 | 0.662 | 0.674 | 0.659 |
+| pushing (MHz/V) | at most 80, stretch 30 | 13.4 | 12.3 | 13.2 | 11.9 |
+| supply_current (mA) | at most 8, tt only | 3.21 | | | |
+| clock_typical (% of vdd) | at least 90, tt only | 103.9 | | | |
+| clock (% of vdd) | at least 90 | 103.9 | 106.1 | 102.4 | 101.9 |
+| clock_settle (ns) | at most 200 | 11.6 | 26.3 | 6.3 | 5.9 |
+| duty_mismatch (%) | 47 to 53, 16 samples at tt | 50.16 to 51.11 | | | |
+| buffer_stability (deg) | at least 60 | 76.9 | 77.0 | 78.1 | 78.6 |
+| phase_noise (dBc/Hz), estimate from .noise and Leeson's equation, M and E | at most -105, stretch -115 | -119.7 | -121.0 | -117.3 | -117.2 |
+| model_frequency (%), M against E | at most 1 | 0.176 | 0.229 | 0.136 | 0.154 |
+| tail_headroom (V), own row | at least 0.15 | 0.273 | 0.172 | 0.387 | 0.391 |
+| tail_headroom_slow (V), own row | at least 0.15, slow only | | 0.172 | | |
 
-The phase noise and the model were first built on the drawn core, so they have no schematic column. The phase-noise figure is the worst of bands 0, 3 and 7, and takes its signal amplitude from the model. The buffer's loop runs on the buffer schematic alone, which holds no varactor, so its fast column is a real 110 C run (78.6 deg).
+The phase-noise figure is the worst of bands 0, 3 and 7, and takes its signal amplitude from the model. The buffer's loop runs on the buffer schematic alone, which holds no varactor, so its fast column is a real 110 C run.
 
-The drawn core alone is judged by `signoff/oravo_core.toml`, whose row core_amplitude (at least 0.6 V in bands 0 and 7) runs the core_tank bench: the extracted core loaded by the coil model, the straps outside the core and both buffers, with its tail fed by the bias block. It gave 0.756 and 0.704 V at tt, 0.799 and 0.704 V at slow and 0.699 and 0.680 V at fast_50c (bands 0 and 7). The core passes signoff's drc, lvs and pex, and our own LU.b and wide-metal spacing script (`make rules`). The extraction adds 131 fF to ground on tp and 127 fF on tn, over the 100 fF budget, and 60 fF between them.
+Band 7, every bank unit on, has the least amplitude everywhere and the least tail headroom at slow. In this release the bias block makes the tail current rise with temperature and in fast process (an rppd across the reference diode takes part of ibias) and makes vbp rise with temperature (an rsil part in its resistor), and the enable switch is six times wider. Band 7's settled amplitude in the 110 C estimate went from 0.597 to 0.659 V, at ff, 1.14 V and 110 C from 0.584 to 0.647 V, and the tail headroom at slow from 0.155 to 0.172 V (commit 28fdb59 against 5446410, `doc/crossings.rst`). Every row is met at every crossing of process, supply, temperature and passives, with the least amplitude 0.640 V at slow with passives bcs.
 
-At tt in band 3 with vtune at 0.6 V, the clock bench gives 2.372 GHz with a differential tank amplitude of 0.718 V peak, and the whole IP draws 3.13 mA enabled and 61.7 uA disabled. The datasheet, `doc/datasheet.rst`, gives the figures by band and corner, start-up and the state of the outputs, the phase-noise method and the model, with plots drawn by `make plots`.
+The drawn core alone is judged by `signoff/oravo_core.toml`, whose row core_amplitude (at least 0.6 V in bands 0 and 7) runs the core_tank bench: the extracted core loaded by the coil model, the straps outside the core and both buffers, with its tail fed by the bias block. It gave 0.764 and 0.709 V at tt, 0.793 and 0.690 V at slow and 0.716 and 0.696 V at fast_50c (bands 0 and 7). The core passes signoff's drc, lvs and pex, and our own LU.b and wide-metal spacing script (`make rules`). The extraction adds 131 fF to ground on tp and 127 fF on tn, over the 100 fF budget, and 60 fF between them.
+
+At tt in band 3 with vtune at 0.6 V, the clock bench gives 2.372 GHz with a differential tank amplitude of 0.731 V peak, and the whole IP draws 3.21 mA enabled and 63.9 uA disabled. The datasheet, `doc/datasheet.rst`, gives the figures by band and corner, start-up and the state of the outputs, the phase-noise method and the model, with plots drawn by `make plots` from the same run tree (`doc/plots.rst`).
 
 ### Planted faults
 
@@ -55,31 +57,31 @@ Each is a patch that signoff applies to a copy, and each was caught in that CI r
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/narrow_vbp_resistor.patch` | the vbp resistor drawn 1 um wide instead of 2 um | tail_headroom_slow |
-| `tests/faults/inverted_band2_switch.patch` | the band-2 tail segment's switch gate on band2 instead of band2_n | tail_headroom_slow (0.104 V in band 0) |
+| `tests/faults/narrow_vbp_resistor.patch` | the rppd part of the vbp resistor drawn 1 um wide instead of 2 um | tail_headroom_slow (0.117 V in band 7) |
+| `tests/faults/inverted_band2_switch.patch` | the band-2 tail segment's switch gate on band2 instead of band2_n | tail_headroom_slow (0.119 V in band 0) |
 | `tests/faults/short_outer_bank_capacitor.patch` | an outer bank capacitor shorted in the layout | lvs (signoff/oravo_core.toml) |
 
-The band-2 switch fault also moves the model. The model bench on a copy of commit 2d2f088 with the patch applied, at the slow corner, gave a tail current of 2.76 mA in band 0 (2.26 mA without the fault) and 2.56 mA in band 7 (3.06 mA), a fitted pair limit imax of 5.96 and 5.64 mA (5.16 and 6.41 mA), and a model amplitude of 0.839 and 0.566 V (0.740 and 0.652 V).
+The band-2 switch fault also moves the model. The model bench on a copy of commit 2d2f088 with the patch applied, at the slow corner, gave a tail current of 2.76 mA in band 0 (2.26 mA without the fault) and 2.56 mA in band 7 (3.06 mA), a fitted pair limit imax of 5.96 and 5.64 mA (5.16 and 6.41 mA), and a model amplitude of 0.839 and 0.566 V (0.740 and 0.652 V). That run was not repeated on commit 5446410.
 
 ### Time
 
-That `.ci/run` took 25 minutes on 8 cores, about 161 CPU minutes of simulation against a budget of 220, while other runs shared the machine for part of it. Summed over their runs in that CI run, the benches took:
+That `.ci/run` took 21 minutes on 8 cores, alone on the machine, with about 136 CPU minutes of simulation against a budget of 220. Summed over their runs in that CI run (from each run folder's first and last file times), the benches took:
 
 | Bench | Runs | CPU minutes | Longest run (min) |
 |---|---|---|---|
-| push | 32 | 43.2 | 2.1 |
-| tune | 4 corners, 16 transients each | 41.2 | 13.7 (slow) |
-| clock | 4 corners and 16 mismatch samples | 27.4 | 3.2 |
-| model | 4 | 18.2 | 6.1 |
-| pnoise | 4 | 9.7 | 3.4 |
-| startup | 8 | 9.1 | 1.6 |
-| core_tank | 8 | 6.0 | 1.1 |
-| planted faults | 2 + 2 startup runs, and one layout rebuild with lvs | 5.8 | 1.6 |
+| tune | 4 corners, 16 transients each | 48.7 | 16.4 (tt) |
+| push | 32 | 27.1 | 1.2 |
+| clock | 4 corners and 16 mismatch samples | 20.3 | 2.6 |
+| model | 4 | 15.3 | 5.2 |
+| pnoise | 4 | 6.7 | 2.3 |
+| startup | 8 | 6.5 | 1.1 |
+| core_tank | 8 | 6.2 | 1.1 |
+| planted faults | 2 + 2 startup runs, and one layout rebuild with lvs | 4.0 | 1.0 |
 | bufloop | 4 | under 0.1 | |
 
-The fast-corner runs stop at their first time point, so they take almost nothing. `make` itself (the clock bench at tt without samples) took about 3 minutes on one core.
+The fast-corner runs stop at their first time point, so they take almost nothing. The tune, startup, core_tank and clock decks run 275 ns so that the amplitude settles, which lengthened the tune bench most. `make` itself (the clock bench at tt without samples) takes about 3 minutes on one core.
 
-Open items are listed in `signoff/pending`, which CI prints: the fast-corner rows, the core's capacitance budget and the amplitude at the two 110 C crossings. Design failures met so far are in `doc/failures.rst`, the design review table with the test that covers each finding is in `doc/design_review.rst`, and the hot corner estimate and the crossings are in `doc/crossings.rst`.
+Open items are listed in `signoff/pending`, which CI prints: the fast-corner rows, the core's capacitance budget and a settling check on the frequency figures. Design failures met so far are in `doc/failures.rst`, the design review table with the test that covers each finding is in `doc/design_review.rst`, and the hot corner estimate, the crossings and the tables of tank loss and tail headroom by element are in `doc/crossings.rst`.
 
 The coil is not drawn. It is a five-element pi model (series L and R, feedback capacitance, two unequal shunt capacitances) owned by the Python package in `coil/`, and the core is sized against that model. The core is drawn (`layout/`), and every row is judged on its extracted netlist, with bias and buffers as schematics.
 
@@ -103,7 +105,7 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 
 `make` netlists the schematics, draws and extracts the core, and runs the main job, the clock bench at the typical corner without mismatch samples. It prints the tank frequency (f_ghz), its amplitude (amp_vpk), the supply current (idd_ma) and the output clock's swing, settle time and duty cycle.
 
-`make test` compiles the Verilog-A model, runs the Python tests, the own layout rule script on the core (`make rules`) and then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what is missing and calls `make test`, then prints `signoff/pending`.
+`make test` compiles the Verilog-A model, runs the Python tests, the own layout rule script on the core (`make rules`) and then `signoff run` on every configuration in `signoff/`, and writes the commit and any tracked file that differs from it into each run tree (`build/signoff/NAME/commit.txt`), which `make plots` records. `.ci/run` installs what is missing and calls `make test`, then prints `signoff/pending`.
 
 Other targets:
 
@@ -114,8 +116,9 @@ Other targets:
 | `make doc/core_layout.png` | draws the layout picture |
 | `make model` | compiles `model/oravo_vco.va` with OpenVAF into `build/model/oravo_vco.osdi` |
 | `make hot110` | runs the benches once at the fast corner (110 C) on a copy with the varactor well diode bypassed, outside CI (`doc/crossings.rst`); `BENCHES="model pnoise"` picks benches |
+| `make crossings` | runs each block's shortest bench (startup, tune, bufloop, bias) once at every crossing of process, supply, temperature and passives in `benches/crossings.toml`, the 110 C ones in the copy that `make hot110` uses, outside CI, into `build/crossings/` with the commit it ran (`doc/crossings.rst`) |
 | `make plots` | runs the model's tuning curves at tt, slow and fast_50c into `build/plots/`, draws the datasheet plots in `doc/` from the run tree `RUN` (default `build/signoff/oravo`) and records in `doc/plots.rst` what each was drawn from, outside CI |
-| `make blocks` | runs the block benches (bias, varactor C-V, tank capacitance) at tt, slow and fast_50c |
+| `make blocks` | runs the block benches (bias, varactor C-V, tank capacitance, tank loss by element, tail headroom by element) at tt, slow and fast_50c |
 | `make coil`, `make check-coil` | rewrites `spice/coil.spice` from the coil model, or fails if the committed file differs |
 
 ## Layout of the repository
@@ -125,7 +128,7 @@ Other targets:
 | xschem/ | leaf schematics and symbols: core, bias, buffer |
 | spice/ | hand-written top level, the generated coil subcircuit, estimated wire loads outside the core |
 | layout/ | the Magic script that draws the core, its KLayout steps, the extraction script, the picture script and the own rule script |
-| benches/ | ngspice decks, their shared fixture, the post-processing of cycle figures, and the command benches for the buffer loop, the model and the phase-noise estimate |
+| benches/ | ngspice decks, their shared fixture, the post-processing of cycle figures, the command benches for the buffer loop, the model, the phase-noise estimate and the tank loss, the 110 C copy and the crossings configuration with their scripts |
 | model/ | the Verilog-A model of the oscillator |
 | coil/ | the coil package: pi model, two-port simulation through 50 ohm ports, S to Y, fit, Touchstone reader |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
