@@ -40,11 +40,12 @@ the tail gate and its filter never move with en. The switch is wide (4320 um)
 because every millivolt it drops comes off the tail's headroom at slow.
 
 The tail current is not a fixed multiple of ibias. An rppd of about 14 kohm
-across the reference diode's source-gate voltage takes about 30 % of ibias
-at tt. That voltage falls when the die is hot and in fast process, so the
+across the reference diode's source-gate voltage takes part of ibias. That
+voltage falls when the die is hot and in fast process, so the
 reference keeps more of ibias there, and the tail current in band 7 runs
-from 3.12 mA at slow to 3.66 mA at ff and 110 C (ptail held at 0.9 V). The
-pairs spend more of each cycle in triode when hot, and the extra current
+from 3.14 mA at slow to 3.70 mA at ff and 110 C with ptail held at 0.9 V
+(bias bench in the crossings run, doc/crossings.rst). The pairs spend
+more of each cycle in triode when hot, and the extra current
 holds the amplitude there without costing headroom when cold. In the same
 way vbp is set by an rppd in series with an rsil resistor, whose positive
 temperature coefficient lowers vbp when cold, where the tail needs headroom,

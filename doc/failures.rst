@@ -159,10 +159,12 @@ Band 7 amplitude at 110 C, second round
 
 Read settled, band 7 at vtune_min gave 0.597 V at ff, 1.26 V and 110 C and
 0.584 V at ff, 1.14 V and 110 C with passives bcs (110 C copy), while the
-tail kept 0.155 V at slow. All the figures in this section come from the
-startup bench in scratch copies of commit 28fdb59 with the bias netlist
-edited, the amplitude at vtune 0.2 V and the headroom at 0.6 V, in bands 0
-and 7. With the bench's ibias moved by -5% at slow and +10% at 110 C, each
+tail kept 0.155 V at slow. The amplitudes and headroom in this section come
+from the startup bench in scratch copies of commit 28fdb59 with the bias
+netlist edited, the amplitude at vtune 0.2 V and the headroom at 0.6 V, in
+bands 0 and 7. The voltages, drops and filter poles of the bias cell come
+from DC and .ac runs of the bias cell alone with ptail held at 0.9 V, at the
+same corners. With the bench's ibias moved by -5% at slow and +10% at 110 C, each
 percent of tail current cost 3.5 mV of headroom at slow and gave 0.8% of
 amplitude at 110 C. The tail current was a fixed 24 to 32 times ibias at
 every corner, so more amplitude when hot meant less headroom when cold. The
