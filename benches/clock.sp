@@ -3,7 +3,6 @@ Oravo output clock from enable, band 3 at mid tuning and both ends of the range
 .csparam vtmin={vtune_min}
 .csparam vtmid={vtune_mid}
 .csparam vtmax={vtune_max}
-.csparam ibiasv={ibias}
 .include benches/fixture.spice
 
 * Mismatch probe, outside the IP. Its drawn width moves only when the kit's
@@ -27,18 +26,8 @@ if sample
   wrdata clock_b0_max.dat v(outp) v(outn) v(xdut.tp) v(xdut.tn)
 else
   run
-  wrdata clock_b3_mid.dat v(outp) v(outn) v(xdut.tp) v(xdut.tn)
-  * supply current over the last 40 ns, less the bench's bias current
-  meas tran isup avg i(vsup) from=235n to=275n
-  let idd_ma = (-isup - ibiasv)*1e3
-  echo "idd_ma = $&idd_ma"
-
-  * Supply current while disabled, before en rises. It is a few uA, so the
-  * bench's 1 Mohm on ibias is taken off as well as its 100 uA.
-  meas tran ioff avg i(vsup) from=2n to=9.5n
-  meas tran vref avg v(ibias) from=2n to=9.5n
-  let idd_off_ua = (-ioff - ibiasv - vref/1e6)*1e6
-  echo "idd_off_ua = $&idd_off_ua"
+  * supply current enabled and disabled, taken by the post once it has settled
+  wrdata clock_b3_mid.dat v(outp) v(outn) v(xdut.tp) v(xdut.tn) i(vsup) v(ibias)
   destroy all
 
   * the fastest and slowest clocks

@@ -17,6 +17,15 @@ SETTLE_CYCLES = 40
 # its drift from the final value, under 2.5 mV at this bound.
 AMP_DRIFT_BOUND = 1e-3
 
+# The same for the other steady-state figures. Frequency and duty move with the
+# bias too, and every transistor run settles to 60 ppm and 0.02 points or less,
+# so these bounds keep an accepted figure within about 0.04 % and 0.4 points.
+# The supply current averages over windows of 40 ns, not cycles.
+FREQ_DRIFT_BOUND = 200e-6
+DUTY_DRIFT_BOUND = 0.002
+CURRENT_WINDOW = 40e-9
+CURRENT_DRIFT_BOUND = 0.005
+
 
 class MeasureError(Exception):
     pass
@@ -86,11 +95,16 @@ def final(values, count=SETTLE_CYCLES):
     return float(numpy.mean(values[-count:]))
 
 
+def window_drift(values, count=SETTLE_CYCLES, what="value"):
+    """Mean of the last count cycles' values less that of the count cycles before them."""
+    if len(values) < 2 * count:
+        raise MeasureError(f"only {len(values)} cycles, the {what}'s settling check needs {2 * count}")
+    return float(numpy.mean(values[-count:]) - numpy.mean(values[-2 * count:-count]))
+
+
 def amplitude_drift(peak, count=SETTLE_CYCLES):
     """Mean peak of the last count cycles less that of the count cycles before them."""
-    if len(peak) < 2 * count:
-        raise MeasureError(f"only {len(peak)} cycles, the amplitude's settling check needs {2 * count}")
-    return float(numpy.mean(peak[-count:]) - numpy.mean(peak[-2 * count:-count]))
+    return window_drift(peak, count, "amplitude")
 
 
 def settled_amplitude(peak, bound=AMP_DRIFT_BOUND, count=SETTLE_CYCLES):
@@ -100,6 +114,48 @@ def settled_amplitude(peak, bound=AMP_DRIFT_BOUND, count=SETTLE_CYCLES):
         raise MeasureError(f"the amplitude has not settled: its mean peak moved {drift * 1e3:+.3f} mV "
                            f"over the last {count} cycles, more than {bound * 1e3:g} mV")
     return final(peak, count), drift
+
+
+def frequency_drift(frequency, bound=FREQ_DRIFT_BOUND, count=SETTLE_CYCLES):
+    """Relative drift of the mean frequency over the last count cycles, refused above bound."""
+    drift = window_drift(frequency, count, "frequency") / final(frequency, count)
+    if not abs(drift) <= bound:
+        raise MeasureError(f"the frequency has not settled: its mean moved {drift * 1e6:+.1f} ppm "
+                           f"over the last {count} cycles, more than {bound * 1e6:g} ppm")
+    return drift
+
+
+def steady_tank(time, vdiff, amplitude=True):
+    """Cycles of the differential tank voltage, with its frequency and amplitude once both have settled.
+
+    A run too short for its amplitude to settle passes amplitude=False and gets
+    the frequency alone."""
+    starts, ends, frequency, peak = cycles(time, vdiff)
+    figures = {"f_ghz": mean_frequency(time, vdiff) * 1e-9, "freq_drift_ppm": frequency_drift(frequency) * 1e6}
+    if amplitude:
+        final_peak, drift = settled_amplitude(peak)
+        figures.update(amp_vpk=final_peak, amp_drift_mv=drift * 1e3)
+    return ends, frequency, peak, figures
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a sampled waveform from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 2 or time[inside][0] > start + 0.05 * (stop - start) or time[inside][-1] < stop - 0.05 * (stop - start):
+        raise MeasureError(f"no samples across {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return float(numpy.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def settled_current(time, current, stop, span=CURRENT_WINDOW, bound=CURRENT_DRIFT_BOUND, floor=0.0):
+    """Mean current over the span before stop and its change from the span before that.
+
+    The change is refused above bound times the mean, or above floor where that is larger."""
+    last = window_mean(time, current, stop - span, stop)
+    before = window_mean(time, current, stop - 2 * span, stop - span)
+    if not abs(last - before) <= max(bound * abs(last), floor):
+        raise MeasureError(f"the supply current has not settled: it moved {(last - before) * 1e6:+.2f} uA "
+                           f"between the last two {span * 1e9:g} ns windows before {stop * 1e9:g} ns")
+    return last, last - before
 
 
 def settle_time(ends, values, target, bound, start, stop):
@@ -195,18 +251,12 @@ def tank(path, enable):
     time = column(data, "time", path)
     vdiff = column(data, "v(xdut.tp)", path) - column(data, "v(xdut.tn)", path)
     try:
-        starts, ends, frequency, peak = cycles(time, vdiff)
-        f_final = final(frequency)
-        a_final, drift = settled_amplitude(peak)
+        ends, frequency, peak, figures = steady_tank(time, vdiff)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
-    return {
-        "freq_settle_ns": settle_time(ends, frequency, f_final, 0.005, enable, time[-1]) * 1e9,
-        "amp_settle_ns": settle_time(ends, peak, a_final, 0.10, enable, time[-1]) * 1e9,
-        "f_ghz": mean_frequency(time, vdiff) * 1e-9,
-        "amp_vpk": a_final,
-        "amp_drift_mv": drift * 1e3,
-    }, data
+    figures["freq_settle_ns"] = settle_time(ends, frequency, final(frequency), 0.005, enable, time[-1]) * 1e9
+    figures["amp_settle_ns"] = settle_time(ends, peak, figures["amp_vpk"], 0.10, enable, time[-1]) * 1e9
+    return figures, data
 
 
 def uncovered(ranges, low, high):
@@ -239,7 +289,7 @@ def emit(name, value):
 def run_startup(folder, enable):
     path = folder / "startup.dat"
     figures, data = tank(path, enable)
-    for name in ("amp_settle_ns", "freq_settle_ns", "f_ghz", "amp_vpk", "amp_drift_mv"):
+    for name in ("amp_settle_ns", "freq_settle_ns", "f_ghz", "freq_drift_ppm", "amp_vpk", "amp_drift_mv"):
         emit(name, figures[name])
     after = enable + max(figures["amp_settle_ns"], figures["freq_settle_ns"]) * 1e-9
     vsd = column(data, "v(vdd)", path) - column(data, "v(xdut.xbias.tdrain)", path)
@@ -249,7 +299,7 @@ def run_startup(folder, enable):
 
 def run_core_tank(folder, enable):
     figures, _ = tank(folder / "core_tank.dat", enable)
-    for name in ("amp_settle_ns", "f_ghz", "amp_vpk", "amp_drift_mv"):
+    for name in ("amp_settle_ns", "f_ghz", "freq_drift_ppm", "amp_vpk", "amp_drift_mv"):
         emit(name, figures[name])
 
 
@@ -261,6 +311,7 @@ def run_tune(folder, bands, enable, low=2.2e9, high=2.6e9):
             path = folder / f"tune_b{band}_{end}.dat"
             figures, _ = tank(path, enable)
             emit(f"f_b{band}_{end}_ghz", figures["f_ghz"])
+            emit(f"f_b{band}_{end}_drift_ppm", figures["freq_drift_ppm"])
             emit(f"amp_b{band}_{end}_vpk", figures["amp_vpk"])
             emit(f"amp_b{band}_{end}_drift_mv", figures["amp_drift_mv"])
             pair.append(figures["f_ghz"] * 1e9)
@@ -341,21 +392,33 @@ def clock_points(seed):
     return ("b0_max",) if seed.strip() else ("b3_mid", "b0_max", "b7_min")
 
 
-def run_clock(folder, points, enable, vdd):
+def run_clock(folder, points, enable, vdd, ibias):
     # A mismatch sample's run stops before its amplitude settles, so only band 3 prints one.
     path = folder / f"clock_{points[0]}.dat"
+    data = read_wrdata(path)
+    time = column(data, "time", path)
+    vdiff = column(data, "v(xdut.tp)", path) - column(data, "v(xdut.tn)", path)
+    try:
+        figures = steady_tank(time, vdiff, amplitude=points[0] == "b3_mid")[3]
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    for name in ("f_ghz", "freq_drift_ppm", "amp_vpk", "amp_drift_mv"):
+        if name in figures:
+            emit(name, figures[name])
+
+    # supply current enabled at the end of the run and disabled before en, less
+    # the bench's bias current and, while disabled, its 1 Mohm on ibias
     if points[0] == "b3_mid":
-        figures, data = tank(path, enable)
-        emit("f_ghz", figures["f_ghz"])
-        emit("amp_vpk", figures["amp_vpk"])
-        emit("amp_drift_mv", figures["amp_drift_mv"])
-    else:
-        data = read_wrdata(path)
-        vdiff = column(data, "v(xdut.tp)", path) - column(data, "v(xdut.tn)", path)
-        emit("f_ghz", mean_frequency(column(data, "time", path), vdiff) * 1e-9)
+        supply = -column(data, "i(vsup)", path)
+        enabled, change = settled_current(time, supply, time[-1])
+        emit("idd_ma", (enabled - ibias) * 1e3)
+        emit("idd_change_ua", change * 1e6)
+        reference = window_mean(time, column(data, "v(ibias)", path), 2e-9, enable - 0.5e-9) / 1e6
+        disabled, change = settled_current(time, supply, enable - 0.5e-9, span=(enable - 2.5e-9) / 2, floor=0.1e-6)
+        emit("idd_off_ua", (disabled - ibias - reference) * 1e6)
+        emit("idd_off_change_ua", change * 1e6)
 
     # outputs while disabled, and the stretch after enable before the first edges
-    time = column(data, "time", path)
     outp, outn = column(data, "v(outp)", path), column(data, "v(outn)", path)
     emit("out_off_mv", max(level_before(time, outp, enable), level_before(time, outn, enable)) * 1e3)
     emit("both_high_ns", together_high(time, outp, outn, vdd / 2, enable) * 1e9)
@@ -368,11 +431,17 @@ def run_clock(folder, points, enable, vdd):
         for side in ("outp", "outn"):
             value = column(data, f"v({side})", path)
             settle = clock_settle(time, value, vdd, enable)
-            cut_time, cut_value = window(time, value, level=vdd / 2)
+            cut_time, cut_value = window(time, value, count=2 * SETTLE_CYCLES + 2, level=vdd / 2)
             starts, ends, duty = duty_cycles(cut_time, cut_value, vdd / 2)
-            swing = swings(cut_time, cut_value, starts, ends).min() / vdd * 100
-            mean_duty = float(numpy.mean(duty)) * 100
+            drift = window_drift(duty, what="duty cycle")
+            if not abs(drift) <= DUTY_DRIFT_BOUND:
+                raise MeasureError(f"{path}: the duty cycle of {side} has not settled: it moved {drift * 100:+.3f} "
+                                   f"points over the last {SETTLE_CYCLES} cycles, more than {DUTY_DRIFT_BOUND * 100:g}")
+            last = slice(-SETTLE_CYCLES, None)
+            swing = swings(cut_time, cut_value, starts[last], ends[last]).min() / vdd * 100
+            mean_duty = final(duty) * 100
             emit(f"duty_{point}_{side}_pct", mean_duty)
+            emit(f"duty_{point}_{side}_drift_pct", drift * 100)
             emit(f"swing_{point}_{side}_pct", swing)
             worst["swing_pct"] = min(worst["swing_pct"], swing)
             worst["settle_ns"] = max(worst["settle_ns"], settle * 1e9)
@@ -403,7 +472,8 @@ def main(arguments=None):
         elif options.bench == "push":
             run_push(folder, enable, float(environment("SIGNOFF_VDD_MIN")), float(environment("SIGNOFF_VDD_MAX")))
         else:
-            run_clock(folder, clock_points(os.environ.get("SIGNOFF_SEED", "")), enable, float(environment("SIGNOFF_VDD")))
+            run_clock(folder, clock_points(os.environ.get("SIGNOFF_SEED", "")), enable, float(environment("SIGNOFF_VDD")),
+                      float(environment("SIGNOFF_IBIAS")))
     except MeasureError as error:
         print(f"measure {options.bench}: {error}", file=sys.stderr)
         return 1

@@ -57,6 +57,8 @@ def compare(folder, header, netlist):
         emit(f"f_err_b{band}_pct", errors[band])
         emit(f"amp_model_b{band}_vpk", model[band]["amp_vpk"])
         emit(f"amp_trans_b{band}_vpk", transistor[band]["amp_vpk"])
+        emit(f"f_model_b{band}_drift_ppm", model[band]["freq_drift_ppm"])
+        emit(f"f_trans_b{band}_drift_ppm", transistor[band]["freq_drift_ppm"])
         emit(f"amp_model_b{band}_drift_mv", model[band]["amp_drift_mv"])
         emit(f"amp_trans_b{band}_drift_mv", transistor[band]["amp_drift_mv"])
         emit(f"amp_err_b{band}_pct", 100 * (model[band]["amp_vpk"] / transistor[band]["amp_vpk"] - 1))

@@ -51,7 +51,9 @@ DRIVE_WINDOW, STEPS_PER_PERIOD = 4, 100
 
 # model and transistor transients
 KICK_CURRENT, KICK_WIDTH = 0.5e-3, 100e-12
-MODEL_STOP, MODEL_STEP = 150e-9, 2e-12
+# In band 3 the model's frequency still steps by about 4 MHz between 100 and
+# 150 ns after its kick, and is flat from 200 ns.
+MODEL_STOP, MODEL_STEP = 300e-9, 2e-12
 TRANSISTOR_STOP, TRANSISTOR_STEP = 275e-9, 4e-12
 
 # The kit's svaricap well diode loses its junction potential above this, and a
@@ -728,9 +730,7 @@ def tank_figures(path, positive, negative):
         data = measure.read_wrdata(path)
         time = measure.column(data, "time", path)
         vdiff = measure.column(data, positive, path) - measure.column(data, negative, path)
-        _, _, _, peak = measure.cycles(time, vdiff)
-        amplitude, drift = measure.settled_amplitude(peak)
-        return {"f_ghz": measure.mean_frequency(time, vdiff) * 1e-9, "amp_vpk": amplitude, "amp_drift_mv": drift * 1e3}
+        return measure.steady_tank(time, vdiff)[3]
     except measure.MeasureError as error:
         raise ModelError(f"{path}: {error}") from None
 

@@ -499,7 +499,11 @@ Pushing falls from 11.9 MHz/V in band 0 to 9.7 MHz/V in band 7. The clock
 bench draws 3.68 mA with a nominal duty cycle of 50.6 to 50.9 %, but
 supply_current and clock_typical are rows of the typical corner alone, and
 duty_mismatch was not run because ``--samples 0`` leaves its samples out. The
-buffer's loop holds no varactor, so its 78.6 deg is a real 110 C run.
+buffer's loop holds no varactor, so its 78.6 deg is a real 110 C run. The
+model and phase-noise rows come from model runs of 150 ns, as the model bench
+ran them on commit 5446410. The model runs now stop at 300 ns because its
+band 3 frequency was still moving at 150 ns (doc/failures.rst), and this
+estimate was not run again since.
 
 Band 7 against the aim
 ----------------------

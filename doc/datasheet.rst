@@ -162,9 +162,12 @@ Results at each corner
 ----------------------
 
 Each figure is the worst over the runs at that corner, against the
-specification's limit. Own rows of ours are marked so. Every amplitude is
-read over the last 40 cycles of its run and only once its settling check has
-passed (its mean peak moved by at most 1 mV from the 40 cycles before). The
+specification's limit. Own rows of ours are marked so. Every amplitude,
+frequency and duty cycle is read over the last 40 cycles of its run, and the
+supply current over its last 40 ns, and only once its settling check has
+passed: against the 40 cycles (or 40 ns) before, the amplitude may have moved
+by at most 1 mV, the frequency by 200 ppm, the duty cycle by 0.2 points and
+the current by 0.5 %. The
 110 C estimate comes from the 110 C copy on commit 5446410, the start-up,
 tuning and buffer rows from ``make crossings`` and the others from
 ``make hot110`` with ``BENCHES="push clock model pnoise"`` (doc/crossings.rst).
@@ -723,7 +726,3 @@ prints. In this release they are:
   fast_50c and the 110 C estimate in its place;
 * the core's added capacitance, 131 fF against a layout budget of 100 fF a
   node, after three layout attempts;
-* a settling check on the frequency figures. The model's band 3 run still
-  moves by 330 ppm between its last two 40-cycle windows at tt, and the
-  transistor runs by at most 55 ppm, and no bench refuses a frequency that
-  still moves.

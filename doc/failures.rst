@@ -154,6 +154,26 @@ point of the clock bench and the model bench's transistor runs now stop at
 by 1.2 mV and failed. The push bench still stops at 150 ns because it needs
 only the frequency, and it no longer prints an amplitude.
 
+Other steady-state figures read without a settling check
+--------------------------------------------------------
+
+Once the amplitude was checked, the frequency, duty cycle and supply current
+were still read from the last cycles or the last 40 ns of a run without a
+check that they had stopped moving. In the CI run of commit 5446410 the
+transistor runs were settled (their mean frequency moved by at most 56 ppm
+between the last two 40-cycle windows, the duty cycle by at most 0.02
+points), but the model's band 3 run was not. About 120 ns after its kick its
+frequency steps down by about 4 MHz and settles only from 200 ns, so the
+150 ns run read it mid-step (-332 ppm at tt, and -845 ppm for the run with
+the small-signal band capacitance at fast_50c). measure.py now refuses a
+frequency that moved by more than 200 ppm, a duty cycle that moved by more
+than 0.2 points and a supply current that moved by more than 0.5 % between
+the last two windows, and prints each drift beside its figure. The model runs
+now stop at 300 ns, where their drift is under 0.3 ppm, and the clock bench
+takes its currents from the waveform in the post rather than from a
+measure in the deck. The model's frequency error at tt went from 0.176 to
+0.188 % with the longer run.
+
 Band 7 amplitude at 110 C, second round
 ---------------------------------------
 

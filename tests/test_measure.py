@@ -229,14 +229,26 @@ def test_duty_of_known_clock_and_its_complement():
     assert numpy.mean(duty) == pytest.approx(0.6, abs=0.005)
 
 
-def clock_file(path, duty_p, duty_n, swing, period=1 / 2.4e9, end=60e-9, enable=10e-9, late_ns=0.0):
+IBIAS = 100e-6
+
+
+def supply(time, enabled=3.2e-3, disabled=60e-6, enable=10e-9, tail=0.0, tau=40e-9):
+    """Bench columns of the clock's band 3 point: the supply's current (negative into
+    the IP, as ngspice gives it) with the bias current, and the reference node."""
+    after = numpy.clip(time - enable, 0, None)
+    current = numpy.where(time > enable, enabled + tail * numpy.exp(-after / tau), disabled)
+    return {"i(vsup)": -(current + IBIAS), "v(ibias)": numpy.full(time.size, 0.77)}
+
+
+def clock_file(path, duty_p, duty_n, swing, period=1 / 2.4e9, end=100e-9, enable=10e-9, late_ns=0.0, **current):
     time = numpy.arange(0, end, 1e-12)
     phase = (time % period) / period
     on = time > enable + late_ns * 1e-9
     outp = numpy.where(on & (phase < duty_p), swing, 0.0)
     outn = numpy.where(on & (((phase + 0.5) % 1) < duty_n), swing, 0.0)
     vdiff = 0.7 * numpy.sin(2 * math.pi * time / period)
-    write(path, {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xdut.tp)": 0.5 + vdiff / 2, "v(xdut.tn)": 0.5 - vdiff / 2})
+    write(path, {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xdut.tp)": 0.5 + vdiff / 2,
+                 "v(xdut.tn)": 0.5 - vdiff / 2, **supply(time, enable=enable, **current)})
 
 
 @pytest.mark.parametrize("low, high", [(0.475, 0.51), (0.51, 0.475)])
@@ -244,7 +256,7 @@ def test_clock_reports_the_duty_furthest_from_half_in_either_order(tmp_path, cap
     for point in ("b3_mid", "b0_max", "b7_min"):
         clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2)
     clock_file(tmp_path / "clock_b0_max.dat", low, high, 1.2)
-    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2)
+    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["duty_pct"]) == pytest.approx(47.5, abs=0.2)
     assert float(printed["swing_pct"]) == pytest.approx(100.0, abs=0.1)
@@ -254,18 +266,18 @@ def test_clock_swing_and_settle(tmp_path, capsys):
     for point in ("b3_mid", "b0_max", "b7_min"):
         clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2)
     clock_file(tmp_path / "clock_b7_min.dat", 0.5, 0.5, 1.0, late_ns=20.0)
-    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2)
+    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["swing_pct"]) == pytest.approx(100 / 1.2, abs=0.1)
     # 83% swing never meets the 90% bar, so the clock has not settled by the end of the run
-    assert float(printed["settle_ns"]) == pytest.approx(50.0, abs=0.01)
+    assert float(printed["settle_ns"]) == pytest.approx(90.0, abs=0.01)
 
 
 def test_clock_late_start_settle(tmp_path, capsys):
     for point in ("b3_mid", "b0_max", "b7_min"):
-        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2, end=80e-9)
-    clock_file(tmp_path / "clock_b0_max.dat", 0.5, 0.5, 1.2, end=80e-9, late_ns=20.0)
-    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2)
+        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2, end=100e-9)
+    clock_file(tmp_path / "clock_b0_max.dat", 0.5, 0.5, 1.2, end=100e-9, late_ns=20.0)
+    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert 20.0 <= float(printed["settle_ns"]) < 21.0
 
@@ -309,6 +321,7 @@ def test_mismatch_sample_runs_only_the_duty_point(tmp_path, capsys, monkeypatch)
     clock_file(tmp_path / "clock_b0_max.dat", 0.47, 0.5, 1.2)
     monkeypatch.setenv("SIGNOFF_SEED", "7")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_IBIAS", str(IBIAS))
     assert measure.main(["clock", "--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert "duty_b3_mid_outp_pct" not in printed
@@ -320,6 +333,7 @@ def test_nominal_clock_run_needs_all_three_points(tmp_path, capsys, monkeypatch)
     clock_file(tmp_path / "clock_b0_max.dat", 0.5, 0.5, 1.2)
     monkeypatch.setenv("SIGNOFF_SEED", "")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_IBIAS", str(IBIAS))
     assert measure.main(["clock", "--folder", str(tmp_path)]) == 1
     assert "clock_b3_mid.dat" in capsys.readouterr().err
 
@@ -407,7 +421,7 @@ def test_push_ramp_falls_back_to_the_last_cycles(tmp_path, capsys):
 
 
 
-def start_file(path, offset, together_ns, period=1 / 2.4e9, end=60e-9, enable=10e-9, swing=1.2):
+def start_file(path, offset, together_ns, period=1 / 2.4e9, end=100e-9, enable=10e-9, swing=1.2):
     """Outputs at offset while disabled, both high for together_ns after enable, then a clock."""
     time = numpy.arange(0, end, 1e-12)
     clock_start = enable + together_ns * 1e-9
@@ -418,14 +432,15 @@ def start_file(path, offset, together_ns, period=1 / 2.4e9, end=60e-9, enable=10
     outp = numpy.where(time < enable, offset, outp)
     outn = numpy.where(time < enable, offset / 2, outn)
     vdiff = 0.7 * numpy.sin(2 * math.pi * time / period)
-    write(path, {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xdut.tp)": 0.5 + vdiff / 2, "v(xdut.tn)": 0.5 - vdiff / 2})
+    write(path, {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xdut.tp)": 0.5 + vdiff / 2,
+                 "v(xdut.tn)": 0.5 - vdiff / 2, **supply(time, enable=enable)})
 
 
 @pytest.mark.parametrize("offset, together", [(0.03, 5.0), (0.0, 0.0)])
 def test_outputs_while_disabled_and_after_enable(tmp_path, capsys, offset, together):
     for point in ("b3_mid", "b0_max", "b7_min"):
         start_file(tmp_path / f"clock_{point}.dat", offset, together)
-    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2)
+    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["out_off_mv"]) == pytest.approx(offset * 1e3, abs=0.01)
     assert float(printed["both_high_ns"]) == pytest.approx(together, abs=0.01)
@@ -436,3 +451,83 @@ def test_outputs_that_never_separate_fail():
     high = numpy.where(time > 10e-9, 1.2, 0.0)
     with pytest.raises(measure.MeasureError):
         measure.together_high(time, high, high, 0.6, 10e-9)
+
+
+# settling of frequency, duty cycle and supply current
+
+@pytest.mark.parametrize("chirp", [0.02, -0.02])
+def test_frequency_still_moving_fails(tmp_path, chirp):
+    time, tp, tn = tank_wave(2.4e9, 0.7, 150e-9, chirp=chirp, chirp_tau_ns=40.0)
+    write(tmp_path / "t.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+    sign = "-" if chirp > 0 else "+"
+    with pytest.raises(measure.MeasureError, match=rf"t.dat: the frequency has not settled: its mean moved \{sign}"):
+        measure.tank(tmp_path / "t.dat", 10e-9)
+
+
+def test_frequency_drift_of_a_settling_chirp(tmp_path):
+    time, tp, tn = tank_wave(2.4e9, 0.7, 200e-9, chirp=0.01, chirp_tau_ns=40.0)
+    write(tmp_path / "t.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+    figures, _ = measure.tank(tmp_path / "t.dat", 10e-9)
+    # windows of 40 cycles centred about 182 and 165 ns after enable
+    centre = 200e-9 - 20 / 2.4e9 - 10e-9
+    expected = 0.01 * (math.exp(-centre / 40e-9) - math.exp(-(centre - 40 / 2.4e9) / 40e-9)) * 1e6
+    assert figures["freq_drift_ppm"] == pytest.approx(expected, rel=0.15)
+    # the figure is the last window's mean, still above the final 2.4 GHz
+    assert figures["f_ghz"] == pytest.approx(2.4 * (1 + 0.01 * math.exp(-centre / 40e-9)), rel=2e-5)
+
+
+def duty_drift_file(path, drift, end=100e-9, period=1 / 2.4e9, enable=10e-9):
+    time = numpy.arange(0, end, 1e-12)
+    phase = (time % period) / period
+    duty = 0.5 + drift * time / end
+    outp = numpy.where((time > enable) & (phase < duty), 1.2, 0.0)
+    outn = numpy.where((time > enable) & (((phase + 0.5) % 1) < 0.5), 1.2, 0.0)
+    vdiff = 0.7 * numpy.sin(2 * math.pi * time / period)
+    write(path, {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xdut.tp)": 0.5 + vdiff / 2,
+                 "v(xdut.tn)": 0.5 - vdiff / 2, **supply(time, enable=enable)})
+
+
+@pytest.mark.parametrize("drift", [0.03, -0.03])
+def test_duty_cycle_still_moving_fails(tmp_path, drift):
+    for point in ("b3_mid", "b0_max", "b7_min"):
+        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2)
+    duty_drift_file(tmp_path / "clock_b7_min.dat", drift)
+    with pytest.raises(measure.MeasureError, match="clock_b7_min.dat: the duty cycle of outp has not settled"):
+        measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
+
+
+def test_supply_currents_of_known_answer(tmp_path, capsys):
+    for point in ("b3_mid", "b0_max", "b7_min"):
+        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2, enabled=3.2e-3, disabled=60e-6)
+    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["idd_ma"] == pytest.approx(3.2, rel=1e-4)
+    # the bench's 1 Mohm on ibias at 0.77 V comes off the disabled current too
+    assert figures["idd_off_ua"] == pytest.approx(60 - 0.77, rel=1e-4)
+    assert figures["idd_change_ua"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("tail", [0.3e-3, -0.3e-3])
+def test_supply_current_still_moving_fails(tmp_path, tail):
+    for point in ("b3_mid", "b0_max", "b7_min"):
+        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2)
+    clock_file(tmp_path / "clock_b3_mid.dat", 0.5, 0.5, 1.2, tail=tail, tau=30e-9)
+    with pytest.raises(measure.MeasureError, match="the supply current has not settled"):
+        measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
+
+
+def test_clock_without_its_supply_current_fails(tmp_path):
+    for point in ("b3_mid", "b0_max", "b7_min"):
+        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2)
+    time, tp, tn = tank_wave(2.4e9, 0.7, 100e-9)
+    write(tmp_path / "clock_b3_mid.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn, "v(outp)": tp, "v(outn)": tn})
+    with pytest.raises(measure.MeasureError, match=r"no column i\(vsup\)"):
+        measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
+
+
+def test_supply_current_needs_two_whole_windows():
+    time = numpy.arange(0, 70e-9, 1e-12)
+    with pytest.raises(measure.MeasureError, match="no samples across"):
+        measure.settled_current(time, numpy.full(time.size, 3e-3), time[-1])
+    last, change = measure.settled_current(time, numpy.full(time.size, 3e-3), time[-1], span=30e-9)
+    assert (last, change) == (pytest.approx(3e-3), pytest.approx(0, abs=1e-12))

@@ -177,6 +177,18 @@ def test_tank_figures_refuse_an_amplitude_still_moving(tmp_path, sign):
         vcomodel.tank_figures(tmp_path / "transistor_b7.dat", "v(tp)", "v(tn)")
 
 
+@pytest.mark.parametrize("step", [2e-3, -2e-3])
+def test_tank_figures_refuse_a_frequency_that_steps_late(tmp_path, step):
+    # the model's band 3 run stepped in frequency about 120 ns after its kick
+    time = numpy.arange(0, 150e-9, 2e-12)
+    phase = 2 * math.pi * 2.37e9 * (time + step * numpy.clip(time - 125e-9, 0, None))
+    vdiff = 0.69 * numpy.sin(phase)
+    lines = [" time v(tp) v(tn)"] + [f" {t:.6e} {0.55 + v / 2:.9e} {0.55 - v / 2:.9e}" for t, v in zip(time, vdiff)]
+    (tmp_path / "model_b3.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="model_b3.dat: the frequency has not settled"):
+        vcomodel.tank_figures(tmp_path / "model_b3.dat", "v(tp)", "v(tn)")
+
+
 def test_results_must_all_be_there_once():
     log = "result vcm_b0 0.57\nresult itail_b0 2.4e-3\n"
     assert vcomodel.read_results(log, ["vcm_b0", "itail_b0"])["itail_b0"] == pytest.approx(2.4e-3)

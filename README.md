@@ -19,7 +19,7 @@ Oravo is a 2.2 to 2.6 GHz LC voltage-controlled oscillator on IHP SG13G2, built 
 
 ## Results
 
-Every transistor row is judged on the drawn core's extracted netlist (our own, written by `layout/extract.py` from the GDS), with the bias block and the buffers as schematics and the coil model and wire loads outside the core. The extracted (E) and model (M) figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 5446410, whose run tree records that commit, and each is the worst over its runs at that corner. Every amplitude is the mean peak over the last 40 cycles of its run, accepted only when it moved by at most 1 mV from the 40 cycles before. The schematic figures of the release before the core was drawn, with their commits, are in `doc/layout_cost.rst`.
+Every transistor row is judged on the drawn core's extracted netlist (our own, written by `layout/extract.py` from the GDS), with the bias block and the buffers as schematics and the coil model and wire loads outside the core. The extracted (E) and model (M) figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 5446410, whose run tree records that commit, and each is the worst over its runs at that corner. Every amplitude, frequency and duty cycle is the mean over the last 40 cycles of its run, and the supply current the mean over its last 40 ns, each accepted only when it moved by at most 1 mV, 200 ppm, 0.2 points or 0.5 % from the window before. The schematic figures of the release before the core was drawn, with their commits, are in `doc/layout_cost.rst`.
 
 The fast corner (ff, 1.26 V, 110 C) cannot be simulated, because the PDK's svaricap model gives a NaN capacitance above about 52.5 C and every run with the varactor stops at its first time point. Its rows are listed in `signoff/pending`, and fast_50c (ff, 1.26 V, 50 C, bcs) stands in. The 110 C column is an estimate on a copy of the extracted core whose varactor substrate pins are tied to their wells, from `make crossings` (startup, tune and bufloop) and `make hot110` (push, clock, model and pnoise), both on commit 5446410 (`doc/crossings.rst`). The sign-off verdict is SIGNOFF OPEN for both configurations.
 
@@ -81,7 +81,7 @@ That `.ci/run` took 21 minutes on 8 cores, alone on the machine, with about 136 
 
 The fast-corner runs stop at their first time point, so they take almost nothing. The tune, startup, core_tank and clock decks run 275 ns so that the amplitude settles, which lengthened the tune bench most. `make` itself (the clock bench at tt without samples) takes about 3 minutes on one core.
 
-Open items are listed in `signoff/pending`, which CI prints: the fast-corner rows, the core's capacitance budget and a settling check on the frequency figures. Design failures met so far are in `doc/failures.rst`, the design review table with the test that covers each finding is in `doc/design_review.rst`, and the hot corner estimate, the crossings and the tables of tank loss and tail headroom by element are in `doc/crossings.rst`.
+Open items are listed in `signoff/pending`, which CI prints: the fast-corner rows and the core's capacitance budget. Design failures met so far are in `doc/failures.rst`, the design review table with the test that covers each finding is in `doc/design_review.rst`, and the hot corner estimate, the crossings and the tables of tank loss and tail headroom by element are in `doc/crossings.rst`.
 
 The coil is not drawn. It is a five-element pi model (series L and R, feedback capacitance, two unequal shunt capacitances) owned by the Python package in `coil/`, and the core is sized against that model. The core is drawn (`layout/`), and every row is judged on its extracted netlist, with bias and buffers as schematics.
 
