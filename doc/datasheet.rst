@@ -141,12 +141,13 @@ Every figure on this page is marked with its source:
   block runs at the same corner.
 
 Unless stated otherwise, every figure comes from the ``signoff run`` of
-each configuration that ``.ci/run`` made on a clean clone of commit 5446410,
+each configuration that ``.ci/run`` made on a clean clone of commit db6e8ff,
 whose run tree records that commit (README, Results). The buffer's loop is
 marked S because that bench runs the buffer schematic alone. The plots are
-drawn by ``make plots`` from the same run tree, with the model's tuning
-curves run on the same commit, and doc/plots.rst records what each was drawn
-from. The figures of the earlier releases, with their commits, are in
+drawn by ``make plots`` from the CI run tree of commit 5446410, whose
+transistor waveforms the later commits do not change, with the model's tuning
+curves run on that commit before the model's runs were lengthened from 150 to
+300 ns. doc/plots.rst records what each was drawn from. The figures of the earlier releases, with their commits, are in
 doc/layout_cost.rst and doc/failures.rst.
 
 The specification's fast corner is ff, 1.26 V and 110 C. It is not
@@ -290,10 +291,10 @@ tuning and buffer rows from ``make crossings`` and the others from
    * - model frequency against transistors (%)
      - at most 1
      - M and E
-     - 0.176
-     - 0.229
+     - 0.188
+     - 0.230
      - not simulated
-     - 0.136
+     - 0.161
      - 0.154
    * - tail headroom, least source-drain voltage (V), own row
      - at least 0.15
@@ -592,7 +593,7 @@ Leeson's equation without a flicker corner then gives the single-sideband
 noise at 1 MHz offset,
 L = 10 log10( (2 F k T / Psig) (1 + (f0 / (2 QL df))^2) ).
 For example, band 3 at tt has f0 = 2.367 GHz, QL = 5.39, G = 6.11 mS,
-F = 3.36 and A = 0.693 V, so Psig = 1.47 mW and L = -120.4 dBc/Hz.
+F = 3.36 and A = 0.692 V, so Psig = 1.47 mW and L = -120.4 dBc/Hz.
 
 .. list-table::
    :header-rows: 1
@@ -665,28 +666,28 @@ and the whole IP as transistors at bands 0, 3 and 7, vtune 0.6 V.
      - Transistor amplitude (V)
    * - tt
      - 0, 3, 7
-     - 2.6002, 2.3674, 2.1396
+     - 2.6002, 2.3671, 2.1396
      - 2.5976, 2.3716, 2.1428
-     - +0.10, -0.18, -0.15
-     - 0.725, 0.693, 0.674
+     - +0.10, -0.19, -0.15
+     - 0.725, 0.692, 0.674
      - 0.764, 0.731, 0.709
    * - slow
      - 0, 3, 7
-     - 2.5645, 2.3182, 2.0810
+     - 2.5645, 2.3181, 2.0810
      - 2.5647, 2.3235, 2.0848
      - -0.01, -0.23, -0.18
      - 0.738, 0.685, 0.650
      - 0.793, 0.736, 0.690
    * - fast_50c
      - 0, 3, 7
-     - 2.6320, 2.4197, 2.1986
+     - 2.6320, 2.4146, 2.1986
      - 2.6285, 2.4185, 2.2011
-     - +0.14, +0.05, -0.12
-     - 0.692, 0.677, 0.672
+     - +0.14, -0.16, -0.12
+     - 0.692, 0.676, 0.672
      - 0.716, 0.700, 0.696
 
 The frequency agrees within 0.23 % at every corner simulated, and within
-0.16 % in the 110 C estimate. The model's amplitude reads 3.3 to 6.9 % low,
+0.16 % in the 110 C estimate (model runs of 150 ns there). The model's amplitude reads 3.3 to 6.9 % low,
 which makes the phase-noise estimate 0.3 to 0.6 dB pessimistic. When the band capacitance is taken from the small-signal
 .ac alone, the error grows to 0.6 %, which is why the bench drives the core
 at the oscillation amplitude. The imax that fits the driven core is about

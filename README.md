@@ -19,7 +19,7 @@ Oravo is a 2.2 to 2.6 GHz LC voltage-controlled oscillator on IHP SG13G2, built 
 
 ## Results
 
-Every transistor row is judged on the drawn core's extracted netlist (our own, written by `layout/extract.py` from the GDS), with the bias block and the buffers as schematics and the coil model and wire loads outside the core. The extracted (E) and model (M) figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 5446410, whose run tree records that commit, and each is the worst over its runs at that corner. Every amplitude, frequency and duty cycle is the mean over the last 40 cycles of its run, and the supply current the mean over its last 40 ns, each accepted only when it moved by at most 1 mV, 200 ppm, 0.2 points or 0.5 % from the window before. The schematic figures of the release before the core was drawn, with their commits, are in `doc/layout_cost.rst`.
+Every transistor row is judged on the drawn core's extracted netlist (our own, written by `layout/extract.py` from the GDS), with the bias block and the buffers as schematics and the coil model and wire loads outside the core. The extracted (E) and model (M) figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit db6e8ff, whose run tree records that commit, and each is the worst over its runs at that corner. Every amplitude, frequency and duty cycle is the mean over the last 40 cycles of its run, and the supply current the mean over its last 40 ns, each accepted only when it moved by at most 1 mV, 200 ppm, 0.2 points or 0.5 % from the window before. The schematic figures of the release before the core was drawn, with their commits, are in `doc/layout_cost.rst`.
 
 The fast corner (ff, 1.26 V, 110 C) cannot be simulated, because the PDK's svaricap model gives a NaN capacitance above about 52.5 C and every run with the varactor stops at its first time point. Its rows are listed in `signoff/pending`, and fast_50c (ff, 1.26 V, 50 C, bcs) stands in. The 110 C column is an estimate on a copy of the extracted core whose varactor substrate pins are tied to their wells, from `make crossings` (startup, tune and bufloop) and `make hot110` (push, clock, model and pnoise), both on commit 5446410 (`doc/crossings.rst`). The sign-off verdict is SIGNOFF OPEN for both configurations.
 
@@ -39,21 +39,21 @@ The fast corner (ff, 1.26 V, 110 C) cannot be simulated, because the PDK's svari
 | duty_mismatch (%) | 47 to 53, 16 samples at tt | 50.16 to 51.11 | | | |
 | buffer_stability (deg) | at least 60 | 76.9 | 77.0 | 78.1 | 78.6 |
 | phase_noise (dBc/Hz), estimate from .noise and Leeson's equation, M and E | at most -105, stretch -115 | -119.7 | -121.0 | -117.3 | -117.2 |
-| model_frequency (%), M against E | at most 1 | 0.176 | 0.229 | 0.136 | 0.154 |
+| model_frequency (%), M against E | at most 1 | 0.188 | 0.230 | 0.161 | 0.154 |
 | tail_headroom (V), own row | at least 0.15 | 0.273 | 0.172 | 0.387 | 0.391 |
 | tail_headroom_slow (V), own row | at least 0.15, slow only | | 0.172 | | |
 
-The phase-noise figure is the worst of bands 0, 3 and 7, and takes its signal amplitude from the model. The buffer's loop runs on the buffer schematic alone, which holds no varactor, so its fast column is a real 110 C run.
+The phase-noise figure is the worst of bands 0, 3 and 7, and takes its signal amplitude from the model. The 110 C model and phase-noise figures come from model runs of 150 ns, before the model's runs were lengthened to 300 ns (`doc/failures.rst`), and were not run again. The buffer's loop runs on the buffer schematic alone, which holds no varactor, so its fast column is a real 110 C run.
 
 Band 7, every bank unit on, has the least amplitude everywhere and the least tail headroom at slow. In this release the bias block makes the tail current rise with temperature and in fast process (an rppd across the reference diode takes part of ibias) and makes vbp rise with temperature (an rsil part in its resistor), and the enable switch is six times wider. Band 7's settled amplitude in the 110 C estimate went from 0.597 to 0.659 V, at ff, 1.14 V and 110 C from 0.584 to 0.647 V, and the tail headroom at slow from 0.155 to 0.172 V (commit 28fdb59 against 5446410, `doc/crossings.rst`). Every row is met at every crossing of process, supply, temperature and passives, with the least amplitude 0.640 V at slow with passives bcs.
 
 The drawn core alone is judged by `signoff/oravo_core.toml`, whose row core_amplitude (at least 0.6 V in bands 0 and 7) runs the core_tank bench: the extracted core loaded by the coil model, the straps outside the core and both buffers, with its tail fed by the bias block. It gave 0.764 and 0.709 V at tt, 0.793 and 0.690 V at slow and 0.716 and 0.696 V at fast_50c (bands 0 and 7). The core passes signoff's drc, lvs and pex, and our own LU.b and wide-metal spacing script (`make rules`). The extraction adds 131 fF to ground on tp and 127 fF on tn, over the 100 fF budget, and 60 fF between them.
 
-At tt in band 3 with vtune at 0.6 V, the clock bench gives 2.372 GHz with a differential tank amplitude of 0.731 V peak, and the whole IP draws 3.21 mA enabled and 63.9 uA disabled. The datasheet, `doc/datasheet.rst`, gives the figures by band and corner, start-up and the state of the outputs, the phase-noise method and the model, with plots drawn by `make plots` from the same run tree (`doc/plots.rst`).
+At tt in band 3 with vtune at 0.6 V, the clock bench gives 2.372 GHz with a differential tank amplitude of 0.731 V peak, and the whole IP draws 3.21 mA enabled and 63.9 uA disabled. The datasheet, `doc/datasheet.rst`, gives the figures by band and corner, start-up and the state of the outputs, the phase-noise method and the model, with plots drawn by `make plots` from the CI run tree of commit 5446410 (`doc/plots.rst`), whose transistor waveforms the later commits do not change.
 
 ### Planted faults
 
-Each is a patch that signoff applies to a copy, and each was caught in that CI run.
+Each is a patch that signoff applies to a copy, and each was caught in that CI run and in the one of 5446410.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -65,18 +65,18 @@ The band-2 switch fault also moves the model. The model bench on a copy of commi
 
 ### Time
 
-That `.ci/run` took 21 minutes on 8 cores, alone on the machine, with about 136 CPU minutes of simulation against a budget of 220. Summed over their runs in that CI run (from each run folder's first and last file times), the benches took:
+That `.ci/run` took 25 minutes on 8 cores, with about 153 minutes of simulation summed over its runs against a budget of 220 CPU minutes. The same check on commit 5446410, alone on the machine, took 21 minutes and 136 minutes. The run times below are from each run folder's first and last file times in the run of db6e8ff, so they count waiting for a core as well as computing:
 
 | Bench | Runs | CPU minutes | Longest run (min) |
 |---|---|---|---|
-| tune | 4 corners, 16 transients each | 48.7 | 16.4 (tt) |
-| push | 32 | 27.1 | 1.2 |
-| clock | 4 corners and 16 mismatch samples | 20.3 | 2.6 |
-| model | 4 | 15.3 | 5.2 |
-| pnoise | 4 | 6.7 | 2.3 |
+| tune | 4 corners, 16 transients each | 48.0 | 16.0 |
+| push | 32 | 26.9 | 1.2 |
+| clock | 4 corners and 16 mismatch samples | 20.2 | 2.6 |
+| core_tank | 8 | 18.2 | 3.1 |
+| model | 4 | 15.5 | 5.3 |
+| planted faults | 2 + 2 startup runs, and one layout rebuild with lvs | 11.3 | 2.9 |
 | startup | 8 | 6.5 | 1.1 |
-| core_tank | 8 | 6.2 | 1.1 |
-| planted faults | 2 + 2 startup runs, and one layout rebuild with lvs | 4.0 | 1.0 |
+| pnoise | 4 | 6.4 | 2.2 |
 | bufloop | 4 | under 0.1 | |
 
 The fast-corner runs stop at their first time point, so they take almost nothing. The tune, startup, core_tank and clock decks run 275 ns so that the amplitude settles, which lengthened the tune bench most. `make` itself (the clock bench at tt without samples) takes about 3 minutes on one core.
