@@ -2,7 +2,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := core bias buffer
+CELLS := core bias buffer div2 divreset
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 

@@ -6,7 +6,7 @@ cd "$(dirname "$0")/.."
 config=benches/crossings.toml
 out=${CROSSINGS_OUT:-build/crossings}
 jobs=${JOBS:-4}
-benches=${BENCHES:-"startup tune bufloop bias"}
+benches=${BENCHES:-"startup tune bufloop bias divider"}
 product=${PRODUCT_CORNERS:-slow,fast_cold,fast_50c_low_supply,slow_passives_bcs,fast_passives_wcs_50c}
 hot=${HOT_CORNERS:-fast,fast_low_supply,fast_passives_wcs}
 

@@ -6,8 +6,9 @@ iref ibias 0 {ibias}
 rref ibias 0 1meg
 cref ibias 0 1p
 
-* en crosses half supply at 10 ns
-ven enable 0 pwl(0 0 9.95n 0 10.05n {supply})
+* en crosses half supply at 10 ns. A bench can take it low from en_fall to en_rise.
+.param en_fall=1 en_rise=2
+ven enable 0 pwl(0 0 9.95n 0 10.05n {supply} {en_fall-50p} {supply} {en_fall+50p} 0 {en_rise-50p} 0 {en_rise+50p} {supply})
 ren enable en 100
 
 vb0 bit0 0 {supply*(band-2*floor(band/2))}
@@ -21,8 +22,12 @@ vvt tune 0 {vt}
 rvt tune vtune 1k
 cvt vtune 0 10p
 
-xdut vdd 0 ibias en band0 band1 band2 vtune outp outn oravo
+xdut vdd 0 ibias en band0 band1 band2 vtune outp outn div2p div2n oravo
 cp outp 0 {cload}
 cn outn 0 {cload}
+
+* div2p and div2n pins
+cdp div2p 0 10f
+cdn div2n 0 10f
 
 .options method=gear reltol=1e-4

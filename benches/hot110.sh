@@ -10,7 +10,7 @@ jobs=${JOBS:-3}
 benches=${BENCHES:-"startup tune push clock bufloop"}
 netlists="build/xschem/core.spice build/extracted/core_own.spice"
 
-for file in $config build/xschem/bias.spice build/xschem/buffer.spice build/gds/core.gds $netlists; do
+for file in $config build/xschem/bias.spice build/xschem/buffer.spice build/xschem/div2.spice build/xschem/divreset.spice build/gds/core.gds $netlists; do
     [ -s "$file" ] || { echo "hot110: no $file, run make netlists layout" >&2; exit 1; }
 done
 

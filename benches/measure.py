@@ -26,6 +26,8 @@ DUTY_DRIFT_BOUND = 0.002
 CURRENT_WINDOW = 40e-9
 CURRENT_DRIFT_BOUND = 0.005
 
+BAND_CODES = 8
+
 
 class MeasureError(Exception):
     pass
@@ -303,29 +305,45 @@ def run_core_tank(folder, enable):
         emit(name, figures[name])
 
 
-def run_tune(folder, bands, enable, low=2.2e9, high=2.6e9):
-    ranges, amplitudes, frequencies = [], [], []
-    for band in bands:
-        pair = []
-        for end in ("min", "max"):
-            path = folder / f"tune_b{band}_{end}.dat"
-            figures, _ = tank(path, enable)
-            emit(f"f_b{band}_{end}_ghz", figures["f_ghz"])
-            emit(f"f_b{band}_{end}_drift_ppm", figures["freq_drift_ppm"])
-            emit(f"amp_b{band}_{end}_vpk", figures["amp_vpk"])
-            emit(f"amp_b{band}_{end}_drift_mv", figures["amp_drift_mv"])
-            pair.append(figures["f_ghz"] * 1e9)
-            amplitudes.append((figures["amp_vpk"], figures["amp_drift_mv"]))
-        ranges.append(tuple(pair))
-        frequencies.extend(pair)
-    emit("f_min_ghz", min(frequencies) * 1e-9)
-    emit("f_max_ghz", max(frequencies) * 1e-9)
-    emit("uncovered_mhz", uncovered(ranges, low, high) * 1e-6)
+def run_tune(folder, pair, enable, low=2.2e9, high=2.6e9):
+    """One pair of the tune bench: band pair at the lower end of vtune and the next band code at the upper end.
 
-    # the least amplitude, with the drift of the point that gave it
+    Band 0 follows band 7, so pair 7 holds the range's two ends and the gap it
+    would print is not one between neighbouring bands."""
+    upper = (pair + 1) % BAND_CODES
+    frequencies, amplitudes = {}, []
+    for end, band in (("min", pair), ("max", upper)):
+        path = folder / f"tune_{end}.dat"
+        figures, _ = tank(path, enable)
+        emit(f"f_b{band}_{end}_ghz", figures["f_ghz"])
+        emit(f"f_b{band}_{end}_drift_ppm", figures["freq_drift_ppm"])
+        emit(f"amp_b{band}_{end}_vpk", figures["amp_vpk"])
+        emit(f"amp_b{band}_{end}_drift_mv", figures["amp_drift_mv"])
+        frequencies[end] = figures["f_ghz"] * 1e9
+        amplitudes.append((figures["amp_vpk"], figures["amp_drift_mv"]))
+    emit("f_min_ghz", frequencies["min"] * 1e-9)
+    emit("f_max_ghz", frequencies["max"] * 1e-9)
+
+    # band pair reaches up from its lowest frequency, the next code down from its highest
+    if upper != 0:
+        reached = [(frequencies["min"], high), (low, frequencies["max"])]
+        emit("uncovered_mhz", uncovered(reached, low, high) * 1e-6)
+
+    # the lesser amplitude, with the drift of the point that gave it
     least, drift = min(amplitudes)
     emit("amp_vpk", least)
     emit("amp_drift_mv", drift)
+
+
+def band_pair(text):
+    """The tune bench's pair number, a band code."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"pair {text!r} is not a number") from None
+    if not value.is_integer() or not 0 <= value < BAND_CODES:
+        raise MeasureError(f"pair {text} is not a band code from 0 to {BAND_CODES - 1}")
+    return int(value)
 
 
 def settled_frequency(starts, frequency, begin):
@@ -387,28 +405,90 @@ def run_push(folder, enable, vdd_low, vdd_high, begin=40e-9):
     emit("kvdd_mhz_per_v", abs(finals["high"] - finals["low"]) / (vdd_high - vdd_low) * 1e-6)
 
 
+DIVIDER_OUTPUTS = ("div2p", "div2n")
+
+
 def clock_points(seed):
-    """A mismatch sample runs only the point that bounds the duty cycle, as the deck does."""
-    return ("b0_max",) if seed.strip() else ("b3_mid", "b0_max", "b7_min")
+    """The clock bench's points, each with the number of times en rises in its run, as the deck runs them.
+
+    A mismatch sample runs only the point that bounds the duty cycle. The nominal
+    run takes en low for 20 ns in the fastest and slowest clocks, so they restart
+    cold under running dividers."""
+    return {"b0_max": 1} if seed.strip() else {"b3_mid": 1, "b0_max": 2, "b7_min": 2}
 
 
-def run_clock(folder, points, enable, vdd, ibias):
+def enable_windows(time, en, vdd, count, path="data"):
+    """(rise, stop) of each stretch of the run with en high: en rising through vdd/2, to its fall or the run's end."""
+    rises = crossings(time, en, vdd / 2, rising=True)
+    falls = crossings(time, en, vdd / 2, rising=False)
+    if rises.size != count:
+        raise MeasureError(f"{path}: en rises {rises.size} times, the bench gives it {count}")
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        windows.append((float(rise), float(later[0]) if later.size else float(time[-1])))
+    return windows
+
+
+def edges_between(time, value, level, begin, end):
+    """Number of crossings of level in either direction between begin and end."""
+    both = numpy.concatenate([crossings(time, value, level, True), crossings(time, value, level, False)])
+    return int(numpy.count_nonzero((both > begin) & (both < end)))
+
+
+def divider_start(time, data, path, vdd, windows, valid):
+    """Divider edges before the clock is valid, and the first div2p edge, after each rising edge of en.
+
+    Held by its delayed reset, a divider must stay quiet until the clock is valid,
+    and must then start: a divider that never toggles again after en rises is a failure."""
+    outputs = {side: column(data, f"v({side})", path) for side in DIVIDER_OUTPUTS}
+    early, starts = 0, []
+    for (rise, stop), ready in zip(windows, valid):
+        early += sum(edges_between(time, value, vdd / 2, rise, ready) for value in outputs.values())
+        first = crossings(time, outputs["div2p"], vdd / 2)
+        first = first[(first > rise) & (first < stop)]
+        if first.size == 0:
+            raise MeasureError(f"{path}: div2p does not toggle after en rises at {rise * 1e9:.2f} ns")
+        starts.append(float(first[0] - rise))
+    return early, starts
+
+
+def settled_duty(time, value, vdd, path, side):
+    """Mean duty cycle of the last SETTLE_CYCLES cycles, refused while it still moves, and those cycles."""
+    cut_time, cut_value = window(time, value, count=2 * SETTLE_CYCLES + 2, level=vdd / 2)
+    starts, ends, duty = duty_cycles(cut_time, cut_value, vdd / 2)
+    drift = window_drift(duty, what="duty cycle")
+    if not abs(drift) <= DUTY_DRIFT_BOUND:
+        raise MeasureError(f"{path}: the duty cycle of {side} has not settled: it moved {drift * 100:+.3f} "
+                           f"points over the last {SETTLE_CYCLES} cycles, more than {DUTY_DRIFT_BOUND * 100:g}")
+    return final(duty), drift, cut_time, cut_value, starts, ends
+
+
+def furthest_from_half(values):
+    """The value furthest from 50, the lower one on a tie."""
+    low, high = min(values), max(values)
+    return low if 50 - low >= high - 50 else high
+
+
+def run_clock(folder, points, vdd, ibias):
     # A mismatch sample's run stops before its amplitude settles, so only band 3 prints one.
-    path = folder / f"clock_{points[0]}.dat"
+    first_point = next(iter(points))
+    path = folder / f"clock_{first_point}.dat"
     data = read_wrdata(path)
     time = column(data, "time", path)
     vdiff = column(data, "v(xdut.tp)", path) - column(data, "v(xdut.tn)", path)
     try:
-        figures = steady_tank(time, vdiff, amplitude=points[0] == "b3_mid")[3]
+        figures = steady_tank(time, vdiff, amplitude=first_point == "b3_mid")[3]
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
     for name in ("f_ghz", "freq_drift_ppm", "amp_vpk", "amp_drift_mv"):
         if name in figures:
             emit(name, figures[name])
+    enable = enable_windows(time, column(data, "v(en)", path), vdd, points[first_point], path)[0][0]
 
     # supply current enabled at the end of the run and disabled before en, less
     # the bench's bias current and, while disabled, its 1 Mohm on ibias
-    if points[0] == "b3_mid":
+    if first_point == "b3_mid":
         supply = -column(data, "i(vsup)", path)
         enabled, change = settled_current(time, supply, time[-1])
         emit("idd_ma", (enabled - ibias) * 1e3)
@@ -423,35 +503,58 @@ def run_clock(folder, points, enable, vdd, ibias):
     emit("out_off_mv", max(level_before(time, outp, enable), level_before(time, outn, enable)) * 1e3)
     emit("both_high_ns", together_high(time, outp, outn, vdd / 2, enable) * 1e9)
 
-    worst = {"swing_pct": math.inf, "settle_ns": 0.0, "duty_low": math.inf, "duty_high": -math.inf}
-    for point in points:
+    swing_worst, settle_worst, duties, divider_duties, early_edges = math.inf, 0.0, [], [], 0
+    for point, rises in points.items():
         path = folder / f"clock_{point}.dat"
         data = read_wrdata(path)
         time = column(data, "time", path)
+        windows = enable_windows(time, column(data, "v(en)", path), vdd, rises, path)
+
+        # the clock is valid once both outputs have settled after that rise of en
+        valid = []
+        for rise, stop in windows:
+            inside = (time > rise - 1e-9) & (time <= stop)
+            settle = max(clock_settle(time[inside], column(data, f"v({side})", path)[inside], vdd, rise)
+                         for side in ("outp", "outn"))
+            settle_worst = max(settle_worst, settle * 1e9)
+            valid.append(rise + settle)
+
         for side in ("outp", "outn"):
-            value = column(data, f"v({side})", path)
-            settle = clock_settle(time, value, vdd, enable)
-            cut_time, cut_value = window(time, value, count=2 * SETTLE_CYCLES + 2, level=vdd / 2)
-            starts, ends, duty = duty_cycles(cut_time, cut_value, vdd / 2)
-            drift = window_drift(duty, what="duty cycle")
-            if not abs(drift) <= DUTY_DRIFT_BOUND:
-                raise MeasureError(f"{path}: the duty cycle of {side} has not settled: it moved {drift * 100:+.3f} "
-                                   f"points over the last {SETTLE_CYCLES} cycles, more than {DUTY_DRIFT_BOUND * 100:g}")
+            duty, drift, cut_time, cut_value, starts, ends = settled_duty(time, column(data, f"v({side})", path), vdd, path, side)
             last = slice(-SETTLE_CYCLES, None)
             swing = swings(cut_time, cut_value, starts[last], ends[last]).min() / vdd * 100
-            mean_duty = final(duty) * 100
-            emit(f"duty_{point}_{side}_pct", mean_duty)
+            emit(f"duty_{point}_{side}_pct", duty * 100)
             emit(f"duty_{point}_{side}_drift_pct", drift * 100)
             emit(f"swing_{point}_{side}_pct", swing)
-            worst["swing_pct"] = min(worst["swing_pct"], swing)
-            worst["settle_ns"] = max(worst["settle_ns"], settle * 1e9)
-            worst["duty_low"] = min(worst["duty_low"], mean_duty)
-            worst["duty_high"] = max(worst["duty_high"], mean_duty)
-    emit("swing_pct", worst["swing_pct"])
-    emit("settle_ns", worst["settle_ns"])
+            swing_worst = min(swing_worst, swing)
+            duties.append(duty * 100)
+
+        early, starts = divider_start(time, data, path, vdd, windows, valid)
+        early_edges += early
+        emit(f"div_early_{point}", early)
+        emit(f"div_start_{point}_ns", starts[0] * 1e9)
+        if len(windows) > 1:
+            # held low through the en-low pulse, and started again after it
+            rise, _ = windows[1]
+            held = (time > rise - 5e-9) & (time < rise)
+            emit(f"div_off_{point}_mv", max(column(data, f"v({side})", path)[held].max() for side in DIVIDER_OUTPUTS) * 1e3)
+            emit(f"div_restart_{point}_ns", starts[1] * 1e9)
+        else:
+            # a run with one rise of en is long enough after the reset's release to read the divider's duty
+            for side in DIVIDER_OUTPUTS:
+                duty, drift = settled_duty(time, column(data, f"v({side})", path), vdd, path, side)[:2]
+                emit(f"duty_{point}_{side}_pct", duty * 100)
+                emit(f"duty_{point}_{side}_drift_pct", drift * 100)
+                divider_duties.append(duty * 100)
+
+    emit("swing_pct", swing_worst)
+    emit("settle_ns", settle_worst)
     # The duty figure is the one furthest from 50%, so one row bounds both outputs at every point.
-    furthest = worst["duty_low"] if 50 - worst["duty_low"] >= worst["duty_high"] - 50 else worst["duty_high"]
-    emit("duty_pct", furthest)
+    emit("duty_pct", furthest_from_half(duties))
+    emit("div_early_edges", early_edges)
+    if not divider_duties:
+        raise MeasureError("no run of this bench is long enough after the reset to read the divider's duty cycle")
+    emit("div2_duty_pct", furthest_from_half(divider_duties))
 
 
 def main(arguments=None):
@@ -468,11 +571,11 @@ def main(arguments=None):
         elif options.bench == "core_tank":
             run_core_tank(folder, enable)
         elif options.bench == "tune":
-            run_tune(folder, range(8), enable)
+            run_tune(folder, band_pair(environment("SIGNOFF_PAIR")), enable)
         elif options.bench == "push":
             run_push(folder, enable, float(environment("SIGNOFF_VDD_MIN")), float(environment("SIGNOFF_VDD_MAX")))
         else:
-            run_clock(folder, clock_points(os.environ.get("SIGNOFF_SEED", "")), enable, float(environment("SIGNOFF_VDD")),
+            run_clock(folder, clock_points(os.environ.get("SIGNOFF_SEED", "")), float(environment("SIGNOFF_VDD")),
                       float(environment("SIGNOFF_IBIAS")))
     except MeasureError as error:
         print(f"measure {options.bench}: {error}", file=sys.stderr)

@@ -267,7 +267,7 @@ def top_level(band, vdd, vtune, ibias, cload):
     core = [parsed[0].lower() for parsed in instances if parsed and parsed[2] == "core"]
     if len(core) != 1:
         raise BenchError("the top level must hold one core")
-    expected = {"vdd", "vss", "ibias", "en", "band0", "band1", "band2", "vtune", "outp", "outn"}
+    expected = {"vdd", "vss", "ibias", "en", "band0", "band1", "band2", "vtune", "outp", "outn", "div2p", "div2n"}
     if {p.lower() for p in ports} != expected:
         raise BenchError(f"oravo has ports {ports}")
 
@@ -290,6 +290,8 @@ rvt tune vtune 1k
 cvt vtune 0 10p
 cp outp 0 {cload}
 cn outn 0 {cload}
+cdp div2p 0 10f
+cdn div2n 0 10f
 """
     return "\n".join(includes + body) + "\n" + bench, core[0]
 

@@ -1,7 +1,7 @@
-Oravo tuning coverage, every band code at both ends of vtune
-.param supply={vdd} band=0 vt={vtune_min}
-.csparam vtmin={vtune_min}
+Oravo tuning coverage, one pair: band p at vtune_min and band p + 1 at vtune_max
+.param supply={vdd} band={pair} vt={vtune_min}
 .csparam vtmax={vtune_max}
+.csparam upper={pair + 1 - 8*floor((pair + 1)/8)}
 .include benches/fixture.spice
 
 .save v(xdut.tp) v(xdut.tn)
@@ -9,18 +9,15 @@ Oravo tuning coverage, every band code at both ends of vtune
 .control
 set wr_singlescale
 set wr_vecnames
-foreach b 0 1 2 3 4 5 6 7
-  alterparam band = $b
-  alterparam vt = $&vtmin
-  reset
-  run
-  wrdata tune_b{$b}_min.dat v(xdut.tp) v(xdut.tn)
-  destroy all
-  alterparam vt = $&vtmax
-  reset
-  run
-  wrdata tune_b{$b}_max.dat v(xdut.tp) v(xdut.tn)
-  destroy all
-end
+run
+wrdata tune_min.dat v(xdut.tp) v(xdut.tn)
+destroy all
+
+* band 0 follows band 7, so pair 7 holds both ends of the range
+alterparam band = $&upper
+alterparam vt = $&vtmax
+reset
+run
+wrdata tune_max.dat v(xdut.tp) v(xdut.tn)
 .endc
 .end

@@ -9,7 +9,12 @@ the first-cut schematic. A third set (L1 to L8) came from a reading of the
 first cut's netlists and waveforms and of the plan's layout, hot corner and
 simulation time sections, and is repaired in the drawn-core release. L9 is
 answered in the datasheet, and L10 came from reading the tune and startup
-benches' figures side by side on the extracted core. Figures quoted here are from the schematic, at the
+benches' figures side by side on the extracted core. S1 to S4 came from a
+reading of the plan's band search and first divider section, and P1 to P7
+from a reading of its section on drawing the bias, buffers and divider. The
+first divider and its reset are built in this release. The band search
+and the drawn leaves are not built yet, so the rows that wait for them say
+so and stay in signoff/pending. Figures quoted here are from the schematic, at the
 corner named, in the run named in the README's results table unless stated.
 
 .. list-table::
@@ -258,3 +263,108 @@ corner named, in the run named in the README's results table unless stated.
        fast_50c, and core_amplitude, in the README's CI run; the 110 C
        runs of ``make crossings`` (doc/crossings.rst); the settling cases in
        tests/test_measure.py.
+   * - S1
+     - With one window synchroniser for both counters the window opens and
+       closes on div4 rising edges, so the count is always even. At
+       2.3875 GHz the ideal 191 reads 190 or 192, 25 MHz a step, and band 3
+       at slow can then take targets 11 MHz beyond its reach.
+     - serious
+     - A synchroniser for each counted edge, each timed as its own 1.43 ns
+       clock, and the two counts added in the ref domain after both stop.
+     - Comes with the band search, which is not built yet (signoff/pending):
+       the logic bench with odd counts, search_reach at every corner and
+       setup slack at slow.
+   * - S2
+     - A search that ends on band 0 needs four counts, about 1.24 us with a
+       read-out of two ref cycles, against 1.2 us. The transistor bench's
+       target of 192 ends after three counts and would pass.
+     - medium
+     - The count is read one ref cycle after the window closes, so a step is
+       11 ref cycles and the worst case 1,100 ns.
+     - Comes with the band search (signoff/pending): search_cycles_max in
+       the logic bench, with target 208, and search_time at every corner.
+   * - S3
+     - miss let unreachable targets through, for example 213 at slow, which
+       ends on band 0 within 8 counts though band 0 reaches only 2.651 GHz.
+     - medium
+     - miss also rises for a target outside 176 to 208.
+     - Comes with the band search (signoff/pending): the logic bench expects
+       miss exactly outside that range.
+   * - S4
+     - For up to 17.9 ns after en at slow both buffer outputs are high
+       together, which opens both latches of a master-slave divider, and the
+       clock is valid only 28.7 ns after en. A divider bench driven from a
+       source never sees it.
+     - medium
+     - One delayed reset (xschem/divreset.sch) holds both dividers with
+       their outputs low until 40 to 120 ns after en rises.
+     - clock bench figure div_early_edges (row div_early_edges) at every
+       corner, counted after both rises of en; the divider bench's
+       reset_release_ns (row reset_release) at every corner, and once at
+       the crossings by ``make crossings``.
+   * - P1
+     - Once the bias is drawn, both planted circuit faults patch only
+       xschem/bias.sch, and the extraction that the benches simulate no
+       longer carries them, so neither is caught.
+     - serious
+     - Each circuit fault makes the same slip in the bias schematic and its
+       layout script, and its build redraws the bias.
+     - Comes with the drawn leaves, which are not built yet
+       (signoff/pending): signoff's faults check on the drawn release.
+   * - P2
+     - A clean clone took 29 minutes for about 150 CPU minutes, because the
+       build, the tune bench's single run of 16 transients (16 minutes) and
+       the configurations ran one after another.
+     - medium
+     - The tune bench runs in eight pairs of two transients, as the locked
+       rows now ask, so no run holds more than two of them.
+     - the tune bench in pairs (rows cover_low, cover_high, cover_gaps,
+       amplitude); the CI time and the longest run in the README.
+   * - P3
+     - The tail path budget of 0.3 ohm cannot hold with pins on Metal2 or
+       Metal5 and 40 cuts a level, about 9 ohm a cut from Via1 to Via4.
+     - medium
+     - At most 1 ohm, with at least 80 cuts at each via level that the
+       whole tail current crosses.
+     - Comes with the drawn bias (signoff/pending): the layout step's path
+       resistance and cuts, and tail_headroom on the drawn whole IP.
+   * - P4
+     - An RC alone discharges as slowly as it charges, so with en low for
+       20 ns the reset never asserts and the oscillator restarts cold under
+       dividers that are still running.
+     - medium
+     - An NMOS on the inverse of en discharges the reset's capacitor, so the
+       reset asserts within about a nanosecond of en falling.
+     - clock bench: en low for 20 ns and high again in bands 0 and 7,
+       div_early_edges after both rises (row div_early_edges) and
+       div_restart; divider bench reset_assert_ns (row reset_assert).
+   * - P5
+     - Rounding the reference to 4 whole mirror units lowers RPT to about
+       10.5 kohm and takes band 7 from 0.640 to about 0.58 V at slow with
+       passives bcs.
+     - medium
+     - 5 units with RPT about 17 kohm, and the crossings run on the changed
+       bias schematic before it is drawn.
+     - Comes with the drawn bias (signoff/pending): ``make crossings`` on
+       the changed bias; amplitude rows.
+   * - P6
+     - A delayed reset of 40 ns at the fast end needs about 600 um2 of rppd
+       and cap_cmim, the whole of a divider, and two dividers would have two
+       resets. The buffer's 4 fF a side in the wire file is wire, not
+       buffer.
+     - minor
+     - The reset is a leaf of its own, shared by both dividers
+       (xschem/divreset.sch, about 530 um2 of rppd and cap_cmim), and the
+       4 fF wire estimate stays beside the buffer's extraction.
+     - The reset leaf in the divider bench (row reset_release); its own
+       configuration and the buffer's extracted capacitance come with the
+       drawn leaves (signoff/pending).
+   * - P7
+     - The 110 C model and phase-noise figures of the results came from
+       model runs of 150 ns and were not run again after the runs became
+       300 ns long.
+     - minor
+     - The 110 C copy's model and phase-noise benches run again on the
+       landing commit of the drawn leaves.
+     - Comes with the drawn leaves' 110 C runs (signoff/pending); until
+       then the README says which run its 110 C figures came from.

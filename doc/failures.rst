@@ -259,3 +259,47 @@ and 5.43 with the tail on). The bench now runs a copy of the netlist in which
 each pair's gates are held at their own DC level through 1 H and 1 uF, so the
 bias point stays (the bench checks the supply current) and the pairs give no
 gain at RF.
+
+Delayed reset centred in its window
+-----------------------------------
+
+The first divreset, with a 16 um square MIM capacitor, released 51.2 ns after
+en at fast_50c and 80.9 ns at slow (divider bench), inside 40 to 120 ns but
+with less margin at the fast end than at the slow one. The capacitor went to
+16.6 um square, which gives 54.7 ns at fast_50c and 86.4 ns at slow.
+
+Divider too slow, too heavy or with its outputs running in reset
+----------------------------------------------------------------
+
+Four cuts of div2 failed before the one kept (divider bench and a shorter
+copy of it, one corner at a time, 3.2 GHz input at slow):
+
+- A transmission-gate latch pair with local clock buffers and a release flop
+  (about 65 transistors) divided correctly, but the clock bench at tt took
+  11.7 minutes instead of about 3, because the PSP transistors of both
+  instances outnumbered the rest of the IP, and div_early_edges was 21: its
+  outputs followed the latches during reset.
+- Clocked-inverter latches with the pins on the clock devices and the reset in
+  the master's stack (36 transistors) put 6.2 fF on clkn at tt, and with the
+  slave's PMOS cut to fit under 6 fF it divided by five to six at slow.
+- The same latches behind a clock inverter on each pin still failed at slow:
+  the master's output node drove the slave stage and the output NORs, so it
+  took 310 ps to fall, and a second inverter in the loop added 170 ps more.
+- With the loop reduced to clocked inverter, inverter, clocked inverter, and
+  the output NORs taken off it, the division held at slow with 0.9 um and
+  1.8 um clock inverters, but both outputs stayed high for 53 to 55 % at
+  2.4 GHz because the slave's clocked node rose more slowly than it fell.
+
+The kept cut (34 transistors) gives the slave's PMOS stack three times the
+NMOS width and 2.2 um PMOS in the output NORs; the divider bench gives 0
+errors at 3.2 GHz and a duty cycle within 49.4 to 52.2 % at tt, slow, fast_50c
+and fast (110 C).
+
+Clock bench sample flag written to a file
+-----------------------------------------
+
+The clock bench's control block tested its sample number with ``>``, which
+ngspice reads as output redirection: it wrote a file named ``1e-12`` into the
+run folder and kept the bare difference as the flag. That is zero only in the
+nominal run, so the runs took the right branch (a two-line ngspice deck shows
+both), but by chance. The test is now ``gt``.

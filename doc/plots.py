@@ -26,8 +26,10 @@ SOURCES = {
     "startup.png": "per-cycle peak of v(xdut.tp) - v(xdut.tn) from startup.dat, enable at 10 ns",
     "pushing.png": "kvdd_mhz_per_v from post.log",
     "clock.png": "v(outp) and v(outn) from clock_b3_mid.dat (band 3, vtune_mid), vdd from run.sp",
+    "divider.png": "v(en), v(xdut.divrst), v(outp) and v(div2p) from clock_b0_max.dat (band 0, vtune_max, en low "
+    "for 20 ns), vdd from run.sp",
     "tuning.png": "model curves.csv (f_ghz against vtune_v), transistor f_bN_min_ghz and f_bN_max_ghz "
-    "from the tune bench's post.log, vtune_min and vtune_max from run.sp",
+    "from the post.log of the tune pairs that ran band N, vtune_min and vtune_max from run.sp",
 }
 COLORS = {"tt": "tab:blue", "slow": "tab:orange", "fast_50c": "tab:green", HOT: "tab:red"}
 BANDS = tuple(range(8))
@@ -164,8 +166,8 @@ def push_figures(tree, corner):
     return result
 
 
-def run_folder(tree, bench, corner, band=None):
-    name = corner if band is None else f"{corner}_band_{band}"
+def run_folder(tree, bench, corner, band=None, key="band"):
+    name = corner if band is None else f"{corner}_{key}_{band}"
     return Path(tree) / "spec" / bench / name
 
 
@@ -173,9 +175,9 @@ def curves_path(curves_root, corner):
     return Path(curves_root) / f"curves.{corner}" / "spec" / "curves" / corner / "curves.csv"
 
 
-def hot_note(tree, bench, bands=(None,)):
+def hot_note(tree, bench, bands=(None,), key="band"):
     """Why the 110 C corner is absent, from its run folders."""
-    folders = [run_folder(tree, bench, HOT, band) for band in bands]
+    folders = [run_folder(tree, bench, HOT, band, key) for band in bands]
     if not any(folder.is_dir() for folder in folders):
         return "fast (110 C) is not in this run tree"
     ends = [last_time(wave) for folder in folders for wave in folder.glob("*.dat")]
@@ -222,14 +224,18 @@ def netlist_note(folders):
     groups = {}
     for cell, kind in found.pop():
         groups.setdefault(kind, []).append(cell)
-    return ", ".join(f"{' and '.join(cells)} {kind}" for kind, cells in groups.items())
+    return "; ".join(f"{spoken_list(cells)} {kind}" for kind, cells in groups.items())
 
 
-def folder_pattern(bench, corners, bands=None):
+def spoken_list(words):
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def folder_pattern(bench, corners, bands=None, key="band"):
     """Run folders in brace form, for the record."""
     names = "{" + ",".join(corners) + "}" if len(corners) > 1 else corners[0]
     if bands is not None:
-        names += f"_band_{{{bands[0]}..{bands[-1]}}}" if len(bands) > 2 else "_band_{" + ",".join(map(str, bands)) + "}"
+        names += f"_{key}_{{{bands[0]}..{bands[-1]}}}" if len(bands) > 2 else f"_{key}_{{" + ",".join(map(str, bands)) + "}"
     return f"spec/{bench}/{names}"
 
 
@@ -379,6 +385,57 @@ def plot_clock(tree, png, settled_cycles=5):
     return result
 
 
+def plot_divider(tree, png, lead=5e-9, tail=8e-9):
+    """en, the dividers' reset, one clock output and div2p after both rises of en."""
+    folder = run_folder(tree, "clock", "tt")
+    path = folder / "clock_b0_max.dat"
+    vdd = lookup(deck_parameters(folder / "run.sp"), "vdd", folder / "run.sp", ".param")
+    data = measure.read_wrdata(path)
+    time = measure.column(data, "time", path)
+    traces = {name: measure.column(data, f"v({net})", path)
+              for name, net in (("en", "en"), ("reset", "xdut.divrst"), ("outp", "outp"), ("div2p", "div2p"))}
+    try:
+        windows = measure.enable_windows(time, traces["en"], vdd, 2, path)
+        valid = []
+        for rise, stop in windows:
+            inside = (time > rise - 1e-9) & (time <= stop)
+            valid.append(rise + max(measure.clock_settle(time[inside], measure.column(data, f"v({side})", path)[inside], vdd, rise)
+                                    for side in ("outp", "outn")))
+        early, starts = measure.divider_start(time, data, path, vdd, windows, valid)
+    except measure.MeasureError as error:
+        raise PlotError(f"{path}: {error}") from None
+    result = Result("divider.png", notes=[
+        "band 0 at vtune_max, tt, transistor run with " + netlist_note([folder]),
+        f"dotted: clock valid (both outputs settled); {early} divider edges before it",
+    ])
+    result.sources.append(folder_pattern("clock", ["tt"]))
+
+    plt = pyplot()
+    fig, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    pitch = 1.4 * vdd
+    for axis, (rise, stop), ready, start, title in zip(axes, windows, valid, starts, ("from rest", "after 20 ns of en low")):
+        begin = rise - lead if title == "from rest" else stop_before(windows, rise) - lead
+        end = rise + start + tail
+        inside = (time >= begin) & (time <= end)
+        for row, (name, value) in enumerate(traces.items()):
+            offset = (len(traces) - 1 - row) * pitch
+            axis.plot((time[inside] - rise) * 1e9, value[inside] + offset, lw=1)
+            axis.text((begin - rise) * 1e9, offset + 1.05 * vdd, name, fontsize=8, va="bottom")
+        axis.axvline((ready - rise) * 1e9, color="0.4", ls=":", lw=1.2)
+        axis.axvline(start * 1e9, color="0.4", ls="--", lw=1)
+        axis.set_xlim((begin - rise) * 1e9, (end - rise) * 1e9)
+        axis.set_xlabel("time from en rising (ns)")
+        axis.set_title(f"{title}: div2p starts {start * 1e9:.1f} ns after en", fontsize=9)
+    axes[0].set_yticks([])
+    save(plt, fig, png, result.notes)
+    return result
+
+
+def stop_before(windows, rise):
+    """The fall of en that ends the stretch before this rise."""
+    return max(stop for start, stop in windows if start < rise)
+
+
 def end_check(panels):
     """Largest difference of the model's curve from the transistor points at the band ends."""
     worst = (0.0, None, None, None)
@@ -399,35 +456,46 @@ def end_check(panels):
             f"({corner}, band {band}, vtune {end:g} V)")
 
 
+def tune_points(tree, corner):
+    """Transistor frequencies of every band at both ends of vtune, and those ends, from the tune pairs.
+
+    Pair p runs band p at vtune_min and band p + 1 (0 after 7) at vtune_max."""
+    figures = {}
+    for pair in BANDS:
+        path = run_folder(tree, "tune", corner, pair, "pair") / "post.log"
+        figures[pair] = (read_figures(path), path)
+    points = {}
+    for band in BANDS:
+        lower, upper = figures[band], figures[(band - 1) % len(BANDS)]
+        points[band] = [lookup(lower[0], f"f_b{band}_min_ghz", lower[1]), lookup(upper[0], f"f_b{band}_max_ghz", upper[1])]
+    deck = run_folder(tree, "tune", corner, BANDS[0], "pair") / "run.sp"
+    parameters = deck_parameters(deck)
+    ends = [lookup(parameters, name, deck, ".param") for name in ("vtune_min", "vtune_max")]
+    return ends, points
+
+
 def plot_tuning(tree, curves_root, png):
     result = Result("tuning.png", notes=["lines: Verilog-A model, shaded: 2.2 to 2.6 GHz"])
     panels, errors = {}, []
     for corner in CORNERS:
-        path = curves_path(curves_root, corner)
-        folder = run_folder(tree, "tune", corner)
         try:
-            curves = read_curves(path)
-            figures = read_figures(folder / "post.log")
-            parameters = deck_parameters(folder / "run.sp")
-            ends = [lookup(parameters, name, folder / "run.sp", ".param") for name in ("vtune_min", "vtune_max")]
-            points = {
-                band: [lookup(figures, f"f_b{band}_{end}_ghz", folder / "post.log") for end in ("min", "max")]
-                for band in BANDS
-            }
+            curves = read_curves(curves_path(curves_root, corner))
+            ends, points = tune_points(tree, corner)
         except PlotError as error:
             errors.append(str(error))
             continue
         panels[corner] = (curves, ends, points)
     if errors:
         raise PlotError("; ".join(errors))
-    result.notes.append("markers: transistor runs with " + netlist_note([run_folder(tree, "tune", corner) for corner in CORNERS]))
+    folders = [run_folder(tree, "tune", corner, pair, "pair") for corner in CORNERS for pair in BANDS]
+    result.notes.append("markers: transistor runs with " + netlist_note(folders))
     result.notes.append(end_check(panels))
-    result.sources = [f"{curves_root}/curves.CORNER/spec/curves/CORNER/curves.csv", folder_pattern("tune", CORNERS)]
+    result.sources = [f"{curves_root}/curves.CORNER/spec/curves/CORNER/curves.csv", folder_pattern("tune", CORNERS, BANDS, "pair")]
     try:
-        read_figures(run_folder(tree, "tune", HOT) / "post.log")
+        tune_points(tree, HOT)
         result.notes.append(f"fast (110 C) not shown: the model curves are run at {', '.join(CORNERS)} alone")
     except PlotError:
-        result.notes.append(hot_note(tree, "tune"))
+        result.notes.append(hot_note(tree, "tune", BANDS, "pair"))
 
     plt = pyplot()
     fig, axes = plt.subplots(1, len(CORNERS), figsize=SIZE, sharey=True)
@@ -536,6 +604,7 @@ def main(arguments=None):
         ("startup.png", lambda png: plot_startup(tree, png)),
         ("pushing.png", lambda png: plot_pushing(tree, png)),
         ("clock.png", lambda png: plot_clock(tree, png)),
+        ("divider.png", lambda png: plot_divider(tree, png)),
         ("tuning.png", lambda png: plot_tuning(tree, options.curves, png)),
     )
     results = []

@@ -1,12 +1,17 @@
-* Oravo top level: core, bias, coil and two output buffers
+* Oravo top level: core, bias, coil, two output buffers and the first divider stage
 .include coil.spice
 .include wires.spice
 
-.subckt oravo vdd vss ibias en band0 band1 band2 vtune outp outn
+.subckt oravo vdd vss ibias en band0 band1 band2 vtune outp outn div2p div2n
 xcore tp tn vtune band0 band1 band2 ptail vbp vdd vss core
 xbias ibias en band0 band1 band2 ptail vbp vdd vss bias
-xwires tp tn tpc tnc outp outn vss wires
+xwires tp tn tpc tnc outp outn div2p div2n div4p div4n vss wires
 xcoil tpc tnc vss coil
 xbufp tp outp en vdd vss buffer
 xbufn tn outn en vdd vss buffer
+
+* both dividers held low from en until the clock is valid
+xreset en divrst vdd vss divreset
+xdiv2 outp outn divrst div2p div2n vdd vss div2
+xdiv4 div2p div2n divrst div4p div4n vdd vss div2
 .ends oravo

@@ -166,50 +166,99 @@ def test_settling_bound_holds_either_sign(step):
             measure.settled_amplitude(peak)
 
 
-def tune_files(folder, amplitudes, end=120e-9):
-    """Two band codes at both vtune ends, each with its own amplitude and a small decay of 5 mV at enable."""
-    for (band, vtune), amplitude in amplitudes.items():
-        frequency = 2.2e9 if band == 7 else 2.6e9
+def tune_files(folder, points, end=120e-9):
+    """Both points of one tune pair, each (frequency, amplitude), with a small decay of 5 mV at enable."""
+    for name, (frequency, amplitude) in points.items():
 
         def envelope(after, amplitude=amplitude):
             return amplitude + 5e-3 * numpy.exp(-after / 20e-9)
 
         time, tp, tn = enveloped_wave(frequency, envelope, end)
-        write(folder / f"tune_b{band}_{vtune}.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+        write(folder / f"tune_{name}.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
 
 
-@pytest.mark.parametrize("least", [(0, "max"), (7, "min")])
-def test_tune_reports_the_least_amplitude_with_its_drift(tmp_path, capsys, least):
-    amplitudes = {(0, "min"): 0.76, (0, "max"): 0.83, (7, "min"): 0.66, (7, "max"): 0.72}
-    amplitudes[least] = 0.62
-    tune_files(tmp_path, amplitudes)
-    measure.run_tune(tmp_path, (0, 7), 10e-9)
+@pytest.mark.parametrize("least", ["min", "max"])
+def test_tune_reports_the_lesser_amplitude_with_its_drift(tmp_path, capsys, least):
+    points = {"min": (2.3e9, 0.70), "max": (2.35e9, 0.76)}
+    points[least] = (points[least][0], 0.62)
+    tune_files(tmp_path, points)
+    measure.run_tune(tmp_path, 3, 10e-9)
     figures = figures_of(capsys.readouterr().out)
     assert figures["amp_vpk"] == pytest.approx(0.62, abs=0.5e-3)
-    band, vtune = least
-    assert figures["amp_drift_mv"] == figures[f"amp_b{band}_{vtune}_drift_mv"]
+    band = 3 if least == "min" else 4
+    assert figures["amp_drift_mv"] == figures[f"amp_b{band}_{least}_drift_mv"]
     assert -1.0 < figures["amp_drift_mv"] < -0.01
 
 
+def test_tune_names_each_end_by_its_band(tmp_path, capsys):
+    tune_files(tmp_path, {"min": (2.3e9, 0.70), "max": (2.35e9, 0.76)})
+    measure.run_tune(tmp_path, 3, 10e-9)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["f_min_ghz"] == pytest.approx(2.3, rel=1e-4)
+    assert figures["f_max_ghz"] == pytest.approx(2.35, rel=1e-4)
+    assert figures["f_b3_min_ghz"] == figures["f_min_ghz"]
+    assert figures["f_b4_max_ghz"] == figures["f_max_ghz"]
+    assert figures["uncovered_mhz"] == 0
+
+
+@pytest.mark.parametrize("lower, upper, gap", [
+    (2.40e9, 2.35e9, 50.0),    # band p's lowest above the next code's highest
+    (2.35e9, 2.40e9, 0.0),     # overlap
+    (2.65e9, 2.62e9, 0.0),     # gap above the range
+    (2.25e9, 2.15e9, 50.0),    # gap that straddles 2.2 GHz counts only inside the range
+    (2.62e9, 2.55e9, 50.0),    # and the same at 2.6 GHz
+])
+def test_tune_gap_between_the_pair(tmp_path, capsys, lower, upper, gap):
+    tune_files(tmp_path, {"min": (lower, 0.70), "max": (upper, 0.76)})
+    measure.run_tune(tmp_path, 2, 10e-9)
+    assert figures_of(capsys.readouterr().out)["uncovered_mhz"] == pytest.approx(gap, abs=0.05)
+
+
+def test_pair_seven_holds_the_range_ends_and_no_gap(tmp_path, capsys):
+    tune_files(tmp_path, {"min": (2.1e9, 0.66), "max": (2.7e9, 0.80)})
+    measure.run_tune(tmp_path, 7, 10e-9)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["f_min_ghz"] == pytest.approx(2.1, rel=1e-4)
+    assert figures["f_max_ghz"] == pytest.approx(2.7, rel=1e-4)
+    assert "f_b7_min_ghz" in figures and "f_b0_max_ghz" in figures
+    assert "uncovered_mhz" not in figures
+
+
+@pytest.mark.parametrize("text", ["8", "-1", "2.5", "pair", ""])
+def test_tune_refuses_a_pair_that_is_no_band_code(text):
+    with pytest.raises(measure.MeasureError, match="pair"):
+        measure.band_pair(text)
+
+
+def test_tune_reads_the_pair_from_signoff(tmp_path, monkeypatch, capsys):
+    tune_files(tmp_path, {"min": (2.3e9, 0.70), "max": (2.35e9, 0.76)})
+    monkeypatch.setenv("SIGNOFF_PAIR", "5")
+    assert measure.main(["tune", "--folder", str(tmp_path)]) == 0
+    assert "f_b6_max_ghz" in figures_of(capsys.readouterr().out)
+    monkeypatch.delenv("SIGNOFF_PAIR")
+    assert measure.main(["tune", "--folder", str(tmp_path)]) == 1
+    assert "SIGNOFF_PAIR is not set" in capsys.readouterr().err
+
+
 def test_tune_fails_on_one_unsettled_point(tmp_path, capsys):
-    tune_files(tmp_path, {(0, "min"): 0.76, (0, "max"): 0.83, (7, "min"): 0.66, (7, "max"): 0.72})
+    tune_files(tmp_path, {"min": (2.2e9, 0.66), "max": (2.3e9, 0.72)})
     time, tp, tn = enveloped_wave(2.2e9, decaying, 120e-9)
-    write(tmp_path / "tune_b7_min.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
-    with pytest.raises(measure.MeasureError, match="tune_b7_min.dat: the amplitude has not settled"):
-        measure.run_tune(tmp_path, (0, 7), 10e-9)
+    write(tmp_path / "tune_min.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn})
+    with pytest.raises(measure.MeasureError, match="tune_min.dat: the amplitude has not settled"):
+        measure.run_tune(tmp_path, 7, 10e-9)
     assert "amp_vpk" not in figures_of(capsys.readouterr().out)
 
 
 def test_tune_fails_on_a_missing_or_garbled_point(tmp_path):
-    tune_files(tmp_path, {(0, "min"): 0.76, (0, "max"): 0.83, (7, "min"): 0.66, (7, "max"): 0.72})
-    (tmp_path / "tune_b7_max.dat").unlink()
-    with pytest.raises(measure.MeasureError, match="tune_b7_max.dat: no such file"):
-        measure.run_tune(tmp_path, (0, 7), 10e-9)
-    text = (tmp_path / "tune_b0_max.dat").read_text().splitlines()
+    tune_files(tmp_path, {"min": (2.2e9, 0.66), "max": (2.6e9, 0.72)})
+    text = (tmp_path / "tune_max.dat").read_text().splitlines()
+    (tmp_path / "tune_max.dat").unlink()
+    with pytest.raises(measure.MeasureError, match="tune_max.dat: no such file"):
+        measure.run_tune(tmp_path, 0, 10e-9)
     text[5000] = text[5000].replace("e", "x", 1)
-    (tmp_path / "tune_b7_max.dat").write_text("\n".join(text) + "\n")
-    with pytest.raises(measure.MeasureError, match="tune_b7_max.dat:5001: not a number"):
-        measure.run_tune(tmp_path, (0, 7), 10e-9)
+    (tmp_path / "tune_max.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError, match="tune_max.dat:5001: not a number"):
+        measure.run_tune(tmp_path, 0, 10e-9)
 
 
 def test_no_oscillation_fails(tmp_path):
@@ -230,56 +279,6 @@ def test_duty_of_known_clock_and_its_complement():
 
 
 IBIAS = 100e-6
-
-
-def supply(time, enabled=3.2e-3, disabled=60e-6, enable=10e-9, tail=0.0, tau=40e-9):
-    """Bench columns of the clock's band 3 point: the supply's current (negative into
-    the IP, as ngspice gives it) with the bias current, and the reference node."""
-    after = numpy.clip(time - enable, 0, None)
-    current = numpy.where(time > enable, enabled + tail * numpy.exp(-after / tau), disabled)
-    return {"i(vsup)": -(current + IBIAS), "v(ibias)": numpy.full(time.size, 0.77)}
-
-
-def clock_file(path, duty_p, duty_n, swing, period=1 / 2.4e9, end=100e-9, enable=10e-9, late_ns=0.0, **current):
-    time = numpy.arange(0, end, 1e-12)
-    phase = (time % period) / period
-    on = time > enable + late_ns * 1e-9
-    outp = numpy.where(on & (phase < duty_p), swing, 0.0)
-    outn = numpy.where(on & (((phase + 0.5) % 1) < duty_n), swing, 0.0)
-    vdiff = 0.7 * numpy.sin(2 * math.pi * time / period)
-    write(path, {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xdut.tp)": 0.5 + vdiff / 2,
-                 "v(xdut.tn)": 0.5 - vdiff / 2, **supply(time, enable=enable, **current)})
-
-
-@pytest.mark.parametrize("low, high", [(0.475, 0.51), (0.51, 0.475)])
-def test_clock_reports_the_duty_furthest_from_half_in_either_order(tmp_path, capsys, low, high):
-    for point in ("b3_mid", "b0_max", "b7_min"):
-        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2)
-    clock_file(tmp_path / "clock_b0_max.dat", low, high, 1.2)
-    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["duty_pct"]) == pytest.approx(47.5, abs=0.2)
-    assert float(printed["swing_pct"]) == pytest.approx(100.0, abs=0.1)
-
-
-def test_clock_swing_and_settle(tmp_path, capsys):
-    for point in ("b3_mid", "b0_max", "b7_min"):
-        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2)
-    clock_file(tmp_path / "clock_b7_min.dat", 0.5, 0.5, 1.0, late_ns=20.0)
-    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["swing_pct"]) == pytest.approx(100 / 1.2, abs=0.1)
-    # 83% swing never meets the 90% bar, so the clock has not settled by the end of the run
-    assert float(printed["settle_ns"]) == pytest.approx(90.0, abs=0.01)
-
-
-def test_clock_late_start_settle(tmp_path, capsys):
-    for point in ("b3_mid", "b0_max", "b7_min"):
-        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2, end=100e-9)
-    clock_file(tmp_path / "clock_b0_max.dat", 0.5, 0.5, 1.2, end=100e-9, late_ns=20.0)
-    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert 20.0 <= float(printed["settle_ns"]) < 21.0
 
 
 @pytest.mark.parametrize("ranges", [[(2.1e9, 2.3e9), (2.35e9, 2.7e9)], [(2.35e9, 2.7e9), (2.3e9, 2.1e9)]])
@@ -315,27 +314,6 @@ def test_missing_file_and_column_fail(tmp_path):
 def test_command_line_fails_on_missing_run(tmp_path, capsys):
     assert measure.main(["startup", "--folder", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err
-
-
-def test_mismatch_sample_runs_only_the_duty_point(tmp_path, capsys, monkeypatch):
-    clock_file(tmp_path / "clock_b0_max.dat", 0.47, 0.5, 1.2)
-    monkeypatch.setenv("SIGNOFF_SEED", "7")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_IBIAS", str(IBIAS))
-    assert measure.main(["clock", "--folder", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert "duty_b3_mid_outp_pct" not in printed
-    assert float(printed["duty_pct"]) == pytest.approx(47.0, abs=0.2)
-    assert float(printed["f_ghz"]) == pytest.approx(2.4, rel=1e-3)
-
-
-def test_nominal_clock_run_needs_all_three_points(tmp_path, capsys, monkeypatch):
-    clock_file(tmp_path / "clock_b0_max.dat", 0.5, 0.5, 1.2)
-    monkeypatch.setenv("SIGNOFF_SEED", "")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_IBIAS", str(IBIAS))
-    assert measure.main(["clock", "--folder", str(tmp_path)]) == 1
-    assert "clock_b3_mid.dat" in capsys.readouterr().err
 
 
 def test_core_tank_amplitude(tmp_path, capsys):
@@ -421,31 +399,6 @@ def test_push_ramp_falls_back_to_the_last_cycles(tmp_path, capsys):
 
 
 
-def start_file(path, offset, together_ns, period=1 / 2.4e9, end=100e-9, enable=10e-9, swing=1.2):
-    """Outputs at offset while disabled, both high for together_ns after enable, then a clock."""
-    time = numpy.arange(0, end, 1e-12)
-    clock_start = enable + together_ns * 1e-9
-    phase = ((time - clock_start) % period) / period
-    running = time >= clock_start
-    outp = numpy.where(running, numpy.where(phase < 0.5, 0.0, swing), swing)
-    outn = numpy.where(running, numpy.where(phase < 0.5, swing, 0.0), swing)
-    outp = numpy.where(time < enable, offset, outp)
-    outn = numpy.where(time < enable, offset / 2, outn)
-    vdiff = 0.7 * numpy.sin(2 * math.pi * time / period)
-    write(path, {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xdut.tp)": 0.5 + vdiff / 2,
-                 "v(xdut.tn)": 0.5 - vdiff / 2, **supply(time, enable=enable)})
-
-
-@pytest.mark.parametrize("offset, together", [(0.03, 5.0), (0.0, 0.0)])
-def test_outputs_while_disabled_and_after_enable(tmp_path, capsys, offset, together):
-    for point in ("b3_mid", "b0_max", "b7_min"):
-        start_file(tmp_path / f"clock_{point}.dat", offset, together)
-    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["out_off_mv"]) == pytest.approx(offset * 1e3, abs=0.01)
-    assert float(printed["both_high_ns"]) == pytest.approx(together, abs=0.01)
-
-
 def test_outputs_that_never_separate_fail():
     time = numpy.arange(0, 20e-9, 1e-12)
     high = numpy.where(time > 10e-9, 1.2, 0.0)
@@ -476,30 +429,193 @@ def test_frequency_drift_of_a_settling_chirp(tmp_path):
     assert figures["f_ghz"] == pytest.approx(2.4 * (1 + 0.01 * math.exp(-centre / 40e-9)), rel=2e-5)
 
 
-def duty_drift_file(path, drift, end=100e-9, period=1 / 2.4e9, enable=10e-9):
+def test_supply_current_needs_two_whole_windows():
+    time = numpy.arange(0, 70e-9, 1e-12)
+    with pytest.raises(measure.MeasureError, match="no samples across"):
+        measure.settled_current(time, numpy.full(time.size, 3e-3), time[-1])
+    last, change = measure.settled_current(time, numpy.full(time.size, 3e-3), time[-1], span=30e-9)
+    assert (last, change) == (pytest.approx(3e-3), pytest.approx(0, abs=1e-12))
+
+
+# clock bench: outputs, supply current and the first divider
+
+PULSE = (60e-9, 80e-9)
+NOMINAL = {"b3_mid": None, "b0_max": PULSE, "b7_min": PULSE}
+
+
+def supply(time, enabled=3.2e-3, disabled=60e-6, enable=10e-9, tail=0.0, tau=40e-9):
+    """Bench columns of the clock's band 3 point: the supply's current (negative into
+    the IP, as ngspice gives it) with the bias current, and the reference node."""
+    after = numpy.clip(time - enable, 0, None)
+    current = numpy.where(time > enable, enabled + tail * numpy.exp(-after / tau), disabled)
+    return {"i(vsup)": -(current + IBIAS), "v(ibias)": numpy.full(time.size, 0.77)}
+
+
+def clock_file(path, duty_p=0.5, duty_n=0.5, swing=1.2, period=1 / 2.4e9, end=150e-9, enable=10e-9, late_ns=0.0,
+               pulse=None, release_ns=30.0, div_duty=(0.5, 0.5), runts=(), offset=0.0, together_ns=0.0, duty_drift=0.0,
+               **current):
+    """Outputs, tank, en and divider of one clock point.
+
+    en rises at enable and, with pulse = (fall, rise), is low between the two. After
+    each rise the outputs stay high together for together_ns, then toggle after late_ns,
+    and the divider starts release_ns after the rise (one figure, or one a rise).
+    runts are (start, end) stretches in which div2p is forced high."""
     time = numpy.arange(0, end, 1e-12)
-    phase = (time % period) / period
-    duty = 0.5 + drift * time / end
-    outp = numpy.where((time > enable) & (phase < duty), 1.2, 0.0)
-    outn = numpy.where((time > enable) & (((phase + 0.5) % 1) < 0.5), 1.2, 0.0)
+    high = time > enable
+    rise = numpy.full(time.size, enable)
+    if pulse:
+        high &= ~((time > pulse[0]) & (time <= pulse[1]))
+        rise = numpy.where(time > pulse[1], pulse[1], enable)
+    releases = release_ns if isinstance(release_ns, tuple) else (release_ns, release_ns)
+    release = numpy.where(rise > enable, releases[1], releases[0]) * 1e-9
+
+    phase = ((time - rise) % period) / period
+    duty = duty_p + duty_drift * time / end
+    on = high & (time > rise + max(late_ns, together_ns) * 1e-9)
+    together = high & ~on & (time > rise) & (time <= rise + together_ns * 1e-9)
+    outp = numpy.where(on & (phase < duty), swing, 0.0)
+    outn = numpy.where(on & (((phase + 0.5) % 1) < duty_n), swing, 0.0)
+    outp = numpy.where(together, swing, outp)
+    outn = numpy.where(together, swing, outn)
+    outp = numpy.where(time < enable, offset, outp)
+    outn = numpy.where(time < enable, offset / 2, outn)
+
+    started = high & (time > rise + release)
+    divider_phase = ((time - rise - release) % (2 * period)) / (2 * period)
+    div2p = numpy.where(started & (divider_phase < div_duty[0]), 1.2, 0.0)
+    div2n = numpy.where(started & (((divider_phase + 0.5) % 1) < div_duty[1]), 1.2, 0.0)
+    for begin, stop in runts:
+        div2p = numpy.where((time > begin) & (time < stop), 1.2, div2p)
+
     vdiff = 0.7 * numpy.sin(2 * math.pi * time / period)
     write(path, {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xdut.tp)": 0.5 + vdiff / 2,
-                 "v(xdut.tn)": 0.5 - vdiff / 2, **supply(time, enable=enable)})
+                 "v(xdut.tn)": 0.5 - vdiff / 2, "v(en)": numpy.where(high, 1.2, 0.0), "v(div2p)": div2p,
+                 "v(div2n)": div2n, **supply(time, enable=enable, **current)})
+
+
+def clock_folder(folder, **points):
+    """The three nominal points, each with the options given for it."""
+    for point, pulse in NOMINAL.items():
+        clock_file(folder / f"clock_{point}.dat", pulse=pulse, **points.get(point, {}))
+    return measure.clock_points("")
+
+
+@pytest.mark.parametrize("low, high", [(0.475, 0.51), (0.51, 0.475)])
+def test_clock_reports_the_duty_furthest_from_half_in_either_order(tmp_path, capsys, low, high):
+    points = clock_folder(tmp_path, b0_max={"duty_p": low, "duty_n": high})
+    measure.run_clock(tmp_path, points, 1.2, IBIAS)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["duty_pct"] == pytest.approx(47.5, abs=0.2)
+    assert figures["swing_pct"] == pytest.approx(100.0, abs=0.1)
+
+
+def test_clock_swing_and_settle(tmp_path, capsys):
+    points = clock_folder(tmp_path, b7_min={"swing": 1.0, "late_ns": 20.0})
+    measure.run_clock(tmp_path, points, 1.2, IBIAS)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["swing_pct"] == pytest.approx(100 / 1.2, abs=0.1)
+    # 83% swing never meets the 90% bar, so the clock has not settled after the
+    # second rise of en, at 80 ns, by the end of the run at 150 ns
+    assert figures["settle_ns"] == pytest.approx(70.0, abs=0.01)
+
+
+@pytest.mark.parametrize("point", ["b3_mid", "b0_max"])
+def test_clock_late_start_settle(tmp_path, capsys, point):
+    points = clock_folder(tmp_path, **{point: {"late_ns": 20.0}})
+    measure.run_clock(tmp_path, points, 1.2, IBIAS)
+    assert 20.0 <= figures_of(capsys.readouterr().out)["settle_ns"] < 21.0
+
+
+def test_divider_edges_before_the_clock_is_valid_after_either_rise_of_en(tmp_path, capsys):
+    # the clock is valid 5 ns after each rise: two runts after the first, one after the second
+    runts = ((11e-9, 12e-9), (13e-9, 14e-9), (81e-9, 82e-9))
+    points = clock_folder(tmp_path, b7_min={"late_ns": 5.0, "runts": runts})
+    measure.run_clock(tmp_path, points, 1.2, IBIAS)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["div_early_b7_min"] == 6
+    assert figures["div_early_b0_max"] == 0
+    assert figures["div_early_edges"] == 6
+
+
+def test_divider_start_restart_and_level_while_held(tmp_path, capsys):
+    points = clock_folder(tmp_path, b0_max={"release_ns": (42.0, 55.0)})
+    measure.run_clock(tmp_path, points, 1.2, IBIAS)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["div_start_b0_max_ns"] == pytest.approx(42.0, abs=0.01)
+    assert figures["div_restart_b0_max_ns"] == pytest.approx(55.0, abs=0.01)
+    assert figures["div_off_b0_max_mv"] == 0
+    assert "duty_b0_max_div2p_pct" not in figures
+
+
+def test_divider_that_never_restarts_fails(tmp_path):
+    points = clock_folder(tmp_path, b7_min={"release_ns": (30.0, 90.0)})
+    with pytest.raises(measure.MeasureError, match="clock_b7_min.dat: div2p does not toggle after en rises at 80.00 ns"):
+        measure.run_clock(tmp_path, points, 1.2, IBIAS)
+
+
+@pytest.mark.parametrize("duties, worst", [((0.47, 0.52), 47.0), ((0.52, 0.47), 47.0), ((0.53, 0.49), 53.0)])
+def test_divider_duty_furthest_from_half(tmp_path, capsys, duties, worst):
+    points = clock_folder(tmp_path, b3_mid={"div_duty": duties})
+    measure.run_clock(tmp_path, points, 1.2, IBIAS)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["div2_duty_pct"] == pytest.approx(worst, abs=0.05)
+    assert figures["duty_b3_mid_div2p_pct"] == pytest.approx(100 * duties[0], abs=0.05)
+
+
+def test_clock_fails_without_the_divider_or_the_en_pulse(tmp_path):
+    points = clock_folder(tmp_path)
+    clock_file(tmp_path / "clock_b0_max.dat")
+    with pytest.raises(measure.MeasureError, match="clock_b0_max.dat: en rises 1 times, the bench gives it 2"):
+        measure.run_clock(tmp_path, points, 1.2, IBIAS)
+    data = measure.read_wrdata(tmp_path / "clock_b7_min.dat")
+    del data["v(div2n)"]
+    write(tmp_path / "clock_b0_max.dat", data)
+    with pytest.raises(measure.MeasureError, match=r"no column v\(div2n\)"):
+        measure.run_clock(tmp_path, points, 1.2, IBIAS)
+
+
+def test_mismatch_sample_runs_only_the_duty_point(tmp_path, capsys, monkeypatch):
+    clock_file(tmp_path / "clock_b0_max.dat", duty_p=0.47, div_duty=(0.51, 0.5))
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_IBIAS", str(IBIAS))
+    assert measure.main(["clock", "--folder", str(tmp_path)]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert "duty_b3_mid_outp_pct" not in figures
+    assert figures["duty_pct"] == pytest.approx(47.0, abs=0.2)
+    assert figures["div2_duty_pct"] == pytest.approx(51.0, abs=0.05)
+    assert figures["f_ghz"] == pytest.approx(2.4, rel=1e-3)
+
+
+def test_nominal_clock_run_needs_all_three_points(tmp_path, capsys, monkeypatch):
+    clock_file(tmp_path / "clock_b0_max.dat", pulse=PULSE)
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_IBIAS", str(IBIAS))
+    assert measure.main(["clock", "--folder", str(tmp_path)]) == 1
+    assert "clock_b3_mid.dat" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("offset, together", [(0.03, 5.0), (0.0, 0.0)])
+def test_outputs_while_disabled_and_after_enable(tmp_path, capsys, offset, together):
+    options = {"offset": offset, "together_ns": together}
+    points = clock_folder(tmp_path, **{point: options for point in NOMINAL})
+    measure.run_clock(tmp_path, points, 1.2, IBIAS)
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["out_off_mv"] == pytest.approx(offset * 1e3, abs=0.01)
+    assert figures["both_high_ns"] == pytest.approx(together, abs=0.01)
 
 
 @pytest.mark.parametrize("drift", [0.03, -0.03])
 def test_duty_cycle_still_moving_fails(tmp_path, drift):
-    for point in ("b3_mid", "b0_max", "b7_min"):
-        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2)
-    duty_drift_file(tmp_path / "clock_b7_min.dat", drift)
+    points = clock_folder(tmp_path, b7_min={"duty_drift": drift})
     with pytest.raises(measure.MeasureError, match="clock_b7_min.dat: the duty cycle of outp has not settled"):
-        measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
+        measure.run_clock(tmp_path, points, 1.2, IBIAS)
 
 
 def test_supply_currents_of_known_answer(tmp_path, capsys):
-    for point in ("b3_mid", "b0_max", "b7_min"):
-        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2, enabled=3.2e-3, disabled=60e-6)
-    measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
+    points = clock_folder(tmp_path, b3_mid={"enabled": 3.2e-3, "disabled": 60e-6})
+    measure.run_clock(tmp_path, points, 1.2, IBIAS)
     figures = figures_of(capsys.readouterr().out)
     assert figures["idd_ma"] == pytest.approx(3.2, rel=1e-4)
     # the bench's 1 Mohm on ibias at 0.77 V comes off the disabled current too
@@ -509,25 +625,15 @@ def test_supply_currents_of_known_answer(tmp_path, capsys):
 
 @pytest.mark.parametrize("tail", [0.3e-3, -0.3e-3])
 def test_supply_current_still_moving_fails(tmp_path, tail):
-    for point in ("b3_mid", "b0_max", "b7_min"):
-        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2)
-    clock_file(tmp_path / "clock_b3_mid.dat", 0.5, 0.5, 1.2, tail=tail, tau=30e-9)
+    points = clock_folder(tmp_path, b3_mid={"tail": tail, "tau": 60e-9})
     with pytest.raises(measure.MeasureError, match="the supply current has not settled"):
-        measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
+        measure.run_clock(tmp_path, points, 1.2, IBIAS)
 
 
 def test_clock_without_its_supply_current_fails(tmp_path):
-    for point in ("b3_mid", "b0_max", "b7_min"):
-        clock_file(tmp_path / f"clock_{point}.dat", 0.5, 0.5, 1.2)
-    time, tp, tn = tank_wave(2.4e9, 0.7, 100e-9)
-    write(tmp_path / "clock_b3_mid.dat", {"time": time, "v(xdut.tp)": tp, "v(xdut.tn)": tn, "v(outp)": tp, "v(outn)": tn})
+    points = clock_folder(tmp_path)
+    data = measure.read_wrdata(tmp_path / "clock_b3_mid.dat")
+    del data["i(vsup)"]
+    write(tmp_path / "clock_b3_mid.dat", data)
     with pytest.raises(measure.MeasureError, match=r"no column i\(vsup\)"):
-        measure.run_clock(tmp_path, ("b3_mid", "b0_max", "b7_min"), 10e-9, 1.2, IBIAS)
-
-
-def test_supply_current_needs_two_whole_windows():
-    time = numpy.arange(0, 70e-9, 1e-12)
-    with pytest.raises(measure.MeasureError, match="no samples across"):
-        measure.settled_current(time, numpy.full(time.size, 3e-3), time[-1])
-    last, change = measure.settled_current(time, numpy.full(time.size, 3e-3), time[-1], span=30e-9)
-    assert (last, change) == (pytest.approx(3e-3), pytest.approx(0, abs=1e-12))
+        measure.run_clock(tmp_path, points, 1.2, IBIAS)

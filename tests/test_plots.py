@@ -109,12 +109,15 @@ def test_absent_figure_fails(tmp_path):
 
 
 def test_cell_netlists(tmp_path):
-    cells = "* The cells of bench startup\n* core, extracted by the project\n* core\n.subckt core a b\n.ends\n* bias\n* buffer\n"
+    cells = ("* The cells of bench startup\n* core, extracted by the project\n* core\n.subckt core a b\n.ends\n"
+             "* bias\n* buffer\n* div2\n* divreset\n")
     for name in ("tt", "slow"):
         (tmp_path / name).mkdir()
         (tmp_path / name / "cells.spice").write_text(cells)
-    assert plots.cell_netlists(tmp_path / "tt") == {"core": "extracted by the project", "bias": "schematic", "buffer": "schematic"}
-    assert plots.netlist_note([tmp_path / "tt", tmp_path / "slow"]) == "core extracted by the project, bias and buffer schematic"
+    assert plots.cell_netlists(tmp_path / "tt") == {"core": "extracted by the project", "bias": "schematic", "buffer": "schematic",
+                                                    "div2": "schematic", "divreset": "schematic"}
+    assert (plots.netlist_note([tmp_path / "tt", tmp_path / "slow"])
+            == "core extracted by the project; bias, buffer, div2 and divreset schematic")
     (tmp_path / "slow" / "cells.spice").write_text(cells.replace("* core, extracted by the project\n", ""))
     with pytest.raises(plots.PlotError, match="different netlists"):
         plots.netlist_note([tmp_path / "tt", tmp_path / "slow"])
@@ -154,15 +157,49 @@ def test_bad_curves_fail(tmp_path, text, message):
 # the 110 C corner
 
 def test_hot_corner_note(tmp_path):
-    assert "not in this run tree" in plots.hot_note(tmp_path, "tune")
-    folder = plots.run_folder(tmp_path, "tune", "fast")
+    pairs = plots.BANDS
+    assert "not in this run tree" in plots.hot_note(tmp_path, "tune", pairs, "pair")
+    folder = plots.run_folder(tmp_path, "tune", "fast", 0, "pair")
     folder.mkdir(parents=True)
-    (folder / "tune_b0_min.dat").write_text(" time v(xdut.tp)\n 0 0.1\n")
-    assert "stopped at its first time point" in plots.hot_note(tmp_path, "tune")
-    (folder / "tune_b0_max.dat").write_text(" time v(xdut.tp)\n 0 0.1\n 1.07e-08 0.3\n")
-    assert "stopped by 10.7 ns" in plots.hot_note(tmp_path, "tune")
-    write_wave(folder / "tune_b1_min.dat", 0.7, end=30e-9)
-    assert "could not be read" in plots.hot_note(tmp_path, "tune")
+    (folder / "tune_min.dat").write_text(" time v(xdut.tp)\n 0 0.1\n")
+    assert "stopped at its first time point" in plots.hot_note(tmp_path, "tune", pairs, "pair")
+    (folder / "tune_max.dat").write_text(" time v(xdut.tp)\n 0 0.1\n 1.07e-08 0.3\n")
+    assert "stopped by 10.7 ns" in plots.hot_note(tmp_path, "tune", pairs, "pair")
+    other = plots.run_folder(tmp_path, "tune", "fast", 5, "pair")
+    other.mkdir(parents=True)
+    write_wave(other / "tune_min.dat", 0.7, end=30e-9)
+    assert "could not be read" in plots.hot_note(tmp_path, "tune", pairs, "pair")
+
+
+# tune pairs
+
+def tune_tree(tree, corner="tt"):
+    """Pair p prints band p at vtune_min and band p + 1 at vtune_max, each frequency unique to its band and end."""
+    for pair in plots.BANDS:
+        upper = (pair + 1) % 8
+        folder = plots.run_folder(tree, "tune", corner, pair, "pair")
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"f_b{pair}_min_ghz = {2.0 + pair / 10:.6g}\n"
+                                         f"f_b{upper}_max_ghz = {2.05 + upper / 10:.6g}\nf_min_ghz = 2.1\n")
+        (folder / "run.sp").write_text(".param vtune_min = 0.2\n.param vtune_max = 1\n")
+
+
+def test_tune_points_take_each_band_end_from_its_pair(tmp_path):
+    tune_tree(tmp_path)
+    ends, points = plots.tune_points(tmp_path, "tt")
+    assert ends == [0.2, 1.0]
+    for band in plots.BANDS:
+        assert points[band] == pytest.approx([2.0 + band / 10, 2.05 + band / 10])
+
+
+def test_tune_points_fail_on_a_missing_pair_or_figure(tmp_path):
+    tune_tree(tmp_path)
+    (plots.run_folder(tmp_path, "tune", "tt", 6, "pair") / "post.log").write_text("f_b6_min_ghz = 2.6\n")
+    with pytest.raises(plots.PlotError, match="no figure f_b7_max_ghz"):
+        plots.tune_points(tmp_path, "tt")
+    (plots.run_folder(tmp_path, "tune", "tt", 6, "pair") / "post.log").unlink()
+    with pytest.raises(plots.PlotError, match="tt_pair_6/post.log: no such file"):
+        plots.tune_points(tmp_path, "tt")
 
 
 # record
@@ -172,7 +209,7 @@ def test_empty_tree_fails_and_is_recorded(tmp_path):
     assert plots.main([str(tmp_path / "tree"), "--curves", str(tmp_path / "curves"), "--out", str(out)]) == 1
     record = (out / "plots.rst").read_text()
     assert record.startswith(".. Written by doc/plots.py")
-    for name in ("startup.png", "pushing.png", "clock.png", "tuning.png"):
+    for name in ("startup.png", "pushing.png", "clock.png", "divider.png", "tuning.png"):
         assert f"* - {name}\n     - failed:" in record
     assert "records no git commit" in record
     assert not list(out.glob("*.png"))
@@ -184,7 +221,7 @@ def test_one_plot_made_while_the_others_fail(tmp_path):
         for band in plots.START_BANDS:
             folder = plots.run_folder(tree, "startup", corner, band)
             write_wave(folder / "startup.dat", 0.7, end=40e-9, step=10e-12)
-            (folder / "cells.spice").write_text("* core, extracted by the project\n* bias\n* buffer\n")
+            (folder / "cells.spice").write_text("* core, extracted by the project\n* bias\n* buffer\n* div2\n* divreset\n")
     (out).mkdir()
     (out / "pushing.png").write_bytes(b"stale")
 
