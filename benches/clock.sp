@@ -3,7 +3,7 @@ Oravo output clock and first divider from enable, band 3 at mid tuning and both 
 .csparam vtmin={vtune_min}
 .csparam vtmid={vtune_mid}
 .csparam vtmax={vtune_max}
-.include benches/fixture.spice
+.include benches/fixture_ip.spice
 
 * Mismatch probe, outside the IP. Its drawn width moves only when the kit's
 * mismatch models are loaded, so a sample runs the one clock point that bounds

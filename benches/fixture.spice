@@ -1,33 +1,13 @@
-* Oravo bench fixture: supply, bias current, pins and output loads
+* Oravo bench fixture for the benches that read only the tank: the oscillator
+* and its buffers (oravo_osc), with the first divider's input in the dividers'
+* place. The dividers and their reset run in fixture_ip.spice.
+.include sources.spice
 .include ../spice/oravo.spice
 
-vsup vdd 0 {supply}
-iref ibias 0 {ibias}
-rref ibias 0 1meg
-cref ibias 0 1p
-
-* en crosses half supply at 10 ns. A bench can take it low from en_fall to en_rise.
-.param en_fall=1 en_rise=2
-ven enable 0 pwl(0 0 9.95n 0 10.05n {supply} {en_fall-50p} {supply} {en_fall+50p} 0 {en_rise-50p} 0 {en_rise+50p} {supply})
-ren enable en 100
-
-vb0 bit0 0 {supply*(band-2*floor(band/2))}
-vb1 bit1 0 {supply*(floor(band/2)-2*floor(band/4))}
-vb2 bit2 0 {supply*floor(band/4)}
-rb0 bit0 band0 1k
-rb1 bit1 band1 1k
-rb2 bit2 band2 1k
-
-vvt tune 0 {vt}
-rvt tune vtune 1k
-cvt vtune 0 10p
-
-xdut vdd 0 ibias en band0 band1 band2 vtune outp outn div2p div2n oravo
+xdut vdd 0 ibias en band0 band1 band2 vtune outp outn oravo_osc
 cp outp 0 {cload}
 cn outn 0 {cload}
 
-* div2p and div2n pins
-cdp div2p 0 10f
-cdn div2n 0 10f
-
-.options method=gear reltol=1e-4
+* the first divider's input at its limit (6 fF, row div_input_load) and its wire (2 fF)
+cdivp outp 0 8f
+cdivn outn 0 8f

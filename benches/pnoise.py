@@ -254,7 +254,8 @@ def frozen_core(netlist_text):
 
 
 def top_level(band, vdd, vtune, ibias, cload):
-    """The IP's top level laid flat, so that tp and tn are top-level nets."""
+    """The oscillator's top level (oravo_osc) laid flat, so that tp and tn are top-level nets, with the
+    first divider's input load (8 fF a side with its wire) as in benches/fixture.spice."""
     with open(TOP) as handle:
         text = handle.read()
     includes = []
@@ -262,14 +263,14 @@ def top_level(band, vdd, vtune, ibias, cload):
         words = line.split()
         if words[0].lower() == ".include":
             includes.append(".include " + os.path.join(os.path.dirname(TOP), words[1].strip("\"'")))
-    ports, body = extract_subckt(text, "oravo")
+    ports, body = extract_subckt(text, "oravo_osc")
     instances = [device(line) for line in body]
     core = [parsed[0].lower() for parsed in instances if parsed and parsed[2] == "core"]
     if len(core) != 1:
         raise BenchError("the top level must hold one core")
-    expected = {"vdd", "vss", "ibias", "en", "band0", "band1", "band2", "vtune", "outp", "outn", "div2p", "div2n"}
+    expected = {"vdd", "vss", "ibias", "en", "band0", "band1", "band2", "vtune", "outp", "outn"}
     if {p.lower() for p in ports} != expected:
-        raise BenchError(f"oravo has ports {ports}")
+        raise BenchError(f"oravo_osc has ports {ports}")
 
     bits = [vdd * ((band >> k) & 1) for k in range(3)]
     bench = f"""vground vss 0 0
@@ -290,8 +291,8 @@ rvt tune vtune 1k
 cvt vtune 0 10p
 cp outp 0 {cload}
 cn outn 0 {cload}
-cdp div2p 0 10f
-cdn div2n 0 10f
+cdivp outp 0 8f
+cdivn outn 0 8f
 """
     return "\n".join(includes + body) + "\n" + bench, core[0]
 

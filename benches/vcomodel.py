@@ -737,7 +737,7 @@ def tank_figures(path, positive, negative):
 
 def transistor_run(folder, header, netlist, band, vtune):
     name = f"transistor_b{band}"
-    text = f"""oravo model bench: whole IP as transistors, band {band}, en at 10 ns
+    text = f"""oravo model bench: oscillator and buffers as transistors, band {band}, en at 10 ns
 .include {header}
 .include {netlist}
 .param supply={{vdd}} vt={vtune} band={band}

@@ -41,6 +41,10 @@ SIZE = (8, 5)
 DPI = 100
 CURVES_HEADER = ["band", "vtune_v", "f_ghz", "amp_vpk"]
 CELLS = tomllib.loads((ROOT / "signoff" / "oravo.toml").read_text())["library"]["cells"]
+# Cells of oravo that oravo_osc leaves out (spice/oravo.spice): the startup, tune
+# and push benches run oravo_osc (benches/fixture.spice), the clock bench oravo.
+DIVIDER_CELLS = ("div2", "divreset")
+OSCILLATOR_CELLS = [cell for cell in CELLS if cell not in DIVIDER_CELLS]
 
 
 class PlotError(Exception):
@@ -216,9 +220,11 @@ def cell_netlists(folder):
     return kinds
 
 
-def netlist_note(folders):
-    """One line on the netlists behind a set of transistor runs, which must all agree."""
-    found = {tuple(cell_netlists(folder).items()) for folder in folders}
+def netlist_note(folders, cells=None):
+    """One line on the netlists of `cells` (default every library cell) behind a set of transistor runs,
+    which must all agree."""
+    found = {tuple((cell, kind) for cell, kind in cell_netlists(folder).items() if cells is None or cell in cells)
+             for folder in folders}
     if len(found) != 1:
         raise PlotError(f"the runs in {', '.join(map(str, folders))} used different netlists")
     groups = {}
@@ -284,7 +290,7 @@ def plot_startup(tree, png):
         traces = {key: trace for key, trace in traces.items() if key[0] != HOT}
         result.notes.append(hot_note(tree, "startup", START_BANDS))
     corners = list(dict.fromkeys(corner for corner, _ in traces))
-    result.notes.insert(0, "transistor runs with " + netlist_note([run_folder(tree, "startup", *key) for key in traces]))
+    result.notes.insert(0, "transistor runs with " + netlist_note([run_folder(tree, "startup", *key) for key in traces], OSCILLATOR_CELLS))
     result.sources = [folder_pattern("startup", corners, START_BANDS)]
 
     plt = pyplot()
@@ -320,7 +326,7 @@ def plot_pushing(tree, png):
     if errors:
         raise PlotError("; ".join(errors))
     folders = [run_folder(tree, "push", corner, band) for corner in series for band in BANDS]
-    result.notes.append("transistor runs with " + netlist_note(folders))
+    result.notes.append("transistor runs with " + netlist_note(folders, OSCILLATOR_CELLS))
     result.sources = [folder_pattern("push", list(series), BANDS)]
     deck = run_folder(tree, "push", CORNERS[0], BANDS[0]) / "run.sp"
     supplies = [lookup(deck_parameters(deck), name, deck, ".param") for name in ("vdd_min", "vdd_max")]
@@ -488,7 +494,7 @@ def plot_tuning(tree, curves_root, png):
     if errors:
         raise PlotError("; ".join(errors))
     folders = [run_folder(tree, "tune", corner, pair, "pair") for corner in CORNERS for pair in BANDS]
-    result.notes.append("markers: transistor runs with " + netlist_note(folders))
+    result.notes.append("markers: transistor runs with " + netlist_note(folders, OSCILLATOR_CELLS))
     result.notes.append(end_check(panels))
     result.sources = [f"{curves_root}/curves.CORNER/spec/curves/CORNER/curves.csv", folder_pattern("tune", CORNERS, BANDS, "pair")]
     try:

@@ -118,6 +118,8 @@ def test_cell_netlists(tmp_path):
                                                     "div2": "schematic", "divreset": "schematic"}
     assert (plots.netlist_note([tmp_path / "tt", tmp_path / "slow"])
             == "core extracted by the project; bias, buffer, div2 and divreset schematic")
+    assert (plots.netlist_note([tmp_path / "tt"], plots.OSCILLATOR_CELLS)
+            == "core extracted by the project; bias and buffer schematic")
     (tmp_path / "slow" / "cells.spice").write_text(cells.replace("* core, extracted by the project\n", ""))
     with pytest.raises(plots.PlotError, match="different netlists"):
         plots.netlist_note([tmp_path / "tt", tmp_path / "slow"])
