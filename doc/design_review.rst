@@ -317,9 +317,15 @@ corner named, in the run named in the README's results table unless stated.
        the configurations ran one after another.
      - medium
      - The tune bench runs in eight pairs of two transients, as the locked
-       rows now ask, so no run holds more than two of them.
+       rows now ask, so no run holds more than two of them. The dividers
+       added 79 transistors to every whole-IP run and doubled it, so the
+       benches that read only the tank run the oscillator and buffers alone
+       (oravo_osc in spice/oravo.spice) with the first divider's input load,
+       and only the clock bench runs the whole IP with both dividers.
      - the tune bench in pairs (rows cover_low, cover_high, cover_gaps,
-       amplitude); the CI time and the longest run in the README.
+       amplitude); tests/test_top.py keeps oravo_osc equal to the
+       oscillator part of oravo; the CI time and the longest run in the
+       README.
    * - P3
      - The tail path budget of 0.3 ohm cannot hold with pins on Metal2 or
        Metal5 and 40 cuts a level, about 9 ohm a cut from Via1 to Via4.

@@ -290,10 +290,23 @@ copy of it, one corner at a time, 3.2 GHz input at slow):
   1.8 um clock inverters, but both outputs stayed high for 53 to 55 % at
   2.4 GHz because the slave's clocked node rose more slowly than it fell.
 
-The kept cut (34 transistors) gives the slave's PMOS stack three times the
-NMOS width and 2.2 um PMOS in the output NORs; the divider bench gives 0
-errors at 3.2 GHz and a duty cycle within 49.4 to 52.2 % at tt, slow, fast_50c
-and fast (110 C).
+The cut that went into CI (34 transistors, commit 4df23da) gives the slave's
+PMOS stack three times the NMOS width and 2.2 um PMOS in the output NORs. The
+divider bench gave 0 errors at 3.2 GHz and a duty cycle within 49.4 to 52.2 %
+at tt, slow, fast_50c and fast (110 C), but in the clock bench's 16 mismatch
+samples at tt div2n stayed high for 50.8 to 53.2 % of its period (row
+div2_duty_mismatch, 53 % at most), while div2p gave 49.1 to 51.6 %. In the
+whole IP outp and outn do not cross at quite the same instant, because the
+coil's shunt capacitances differ, and each transition of the slave is timed
+by a different pin: its clocked node rises on clkp and falls on clkn. The
+output NORs' PMOS went to 2 um, which moves both outputs down by about one
+point: 48.0 to 52.1 % over the same samples, and 47.9 to 52.7 % at 2.4 GHz in
+the divider bench over every corner. The div4 outputs keep the widest spread
+(52.7 and 47.9 % at slow), because div2p comes one inverter after div2n.
+A slave with two clocked stages, one from each master node, would time both
+outputs alike. Its first cut (38 transistors) loaded the master's clocked
+node with the second stage and failed at 3.2 GHz at slow (shorter copy of
+the divider bench), so it was not taken further in this release.
 
 Clock bench sample flag written to a file
 -----------------------------------------

@@ -10,7 +10,7 @@ the slave while clkp is high, and the master reads the slave's clocked node sx, 
 every rising edge of clkp. rst only gates the two output NORs: both outputs stay low while it is high, and
 the latches keep running, so at release each output takes the latch state at no particular clock phase
 and its first period may be short. Sizes from the divider bench: no error at 3.2 GHz at slow, duty cycle
-within 49 to 53 % at 2.4 GHz at every corner, under 6 fF on each clock pin.} -700 -560 0 0 0.25 0.25 {}
+within 47.9 to 52.7 % at 2.4 GHz at every corner, under 6 fF on each clock pin.} -700 -560 0 0 0.25 0.25 {}
 C {ipin.sym} -1000 -300 0 0 {name=p1 lab=clkp}
 C {ipin.sym} -1000 -260 0 0 {name=p2 lab=clkn}
 C {ipin.sym} -1000 -220 0 0 {name=p3 lab=rst}
@@ -187,16 +187,17 @@ C {lab_pin.sym} 1080 200 0 0 {name=l101 lab=s}
 C {lab_pin.sym} 1120 170 0 1 {name=l102 lab=sb}
 C {lab_pin.sym} 1120 230 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1120 200 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M27 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l105 lab=sb}
 C {lab_pin.sym} 1420 -30 0 1 {name=l106 lab=vdd}
 C {lab_pin.sym} 1420 30 0 1 {name=l107 lab=op1}
 C {lab_pin.sym} 1420 0 0 1 {name=l108 lab=vdd}
-T {outp = NOR(sb, rst). The PMOS stack
-against 0.6 um NMOS puts both outputs'
-duty cycle within 51 to 52 % at 2.4 GHz
-into 10 fF and the next divider} 1460 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M28 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {outp = NOR(sb, rst). 2 um PMOS against
+0.6 um NMOS centres both outputs' duty
+cycle at 50 % into 10 fF and the next
+divider; 2.2 um left div2n at 53.2 %
+in the whole IP's mismatch samples} 1460 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M28 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 200 0 0 {name=l109 lab=rst}
 C {lab_pin.sym} 1420 170 0 1 {name=l110 lab=op1}
 C {lab_pin.sym} 1420 230 0 1 {name=l111 lab=outp}
@@ -212,13 +213,13 @@ C {lab_pin.sym} 1420 570 0 1 {name=l118 lab=outp}
 C {lab_pin.sym} 1420 630 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1420 600 0 1 {name=l120 lab=vss}
 T {holds outp low in reset} 1460 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=M31 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 0 0 0 {name=l121 lab=s}
 C {lab_pin.sym} 1720 -30 0 1 {name=l122 lab=vdd}
 C {lab_pin.sym} 1720 30 0 1 {name=l123 lab=on1}
 C {lab_pin.sym} 1720 0 0 1 {name=l124 lab=vdd}
 T {outn = NOR(s, rst), as outp} 1760 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=M32 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=M32 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 200 0 0 {name=l125 lab=rst}
 C {lab_pin.sym} 1720 170 0 1 {name=l126 lab=on1}
 C {lab_pin.sym} 1720 230 0 1 {name=l127 lab=outn}
