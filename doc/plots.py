@@ -202,14 +202,15 @@ def last_time(path):
         return None
 
 
-def cell_netlists(folder):
-    """Netlist of each library cell in a run, from the section headers of its cells.spice."""
+def cell_netlists(folder, cells=None):
+    """Netlist of each of `cells` (default every library cell) in a run, from the section headers of its
+    cells.spice. signoff writes a section only for the cells that the run's netlist uses."""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
     lines = path.read_text().splitlines()
     kinds = {}
-    for cell in CELLS:
+    for cell in CELLS if cells is None else cells:
         for line in lines:
             match = re.fullmatch(rf"\* {cell}(?:, (.+))?", line.strip())
             if match:
@@ -223,8 +224,7 @@ def cell_netlists(folder):
 def netlist_note(folders, cells=None):
     """One line on the netlists of `cells` (default every library cell) behind a set of transistor runs,
     which must all agree."""
-    found = {tuple((cell, kind) for cell, kind in cell_netlists(folder).items() if cells is None or cell in cells)
-             for folder in folders}
+    found = {tuple(cell_netlists(folder, cells).items()) for folder in folders}
     if len(found) != 1:
         raise PlotError(f"the runs in {', '.join(map(str, folders))} used different netlists")
     groups = {}

@@ -120,6 +120,12 @@ def test_cell_netlists(tmp_path):
             == "core extracted by the project; bias, buffer, div2 and divreset schematic")
     assert (plots.netlist_note([tmp_path / "tt"], plots.OSCILLATOR_CELLS)
             == "core extracted by the project; bias and buffer schematic")
+    # a run of the oscillator alone has no section for the dividers
+    (tmp_path / "osc").mkdir()
+    (tmp_path / "osc" / "cells.spice").write_text(cells.replace("* div2\n* divreset\n", ""))
+    assert plots.netlist_note([tmp_path / "osc"], plots.OSCILLATOR_CELLS) == "core extracted by the project; bias and buffer schematic"
+    with pytest.raises(plots.PlotError, match="no section for cell div2"):
+        plots.netlist_note([tmp_path / "osc"])
     (tmp_path / "slow" / "cells.spice").write_text(cells.replace("* core, extracted by the project\n", ""))
     with pytest.raises(plots.PlotError, match="different netlists"):
         plots.netlist_note([tmp_path / "tt", tmp_path / "slow"])
