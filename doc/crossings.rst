@@ -923,11 +923,93 @@ peaks. The enable switch takes 2.6 mV and the two paths inside the core
 1.4 mV together. On commit 28fdb59 the enable switch took 15 mV at the same
 instant.
 
+Divider and its reset at the crossings
+--------------------------------------
+
+``make crossings BENCHES=divider JOBS=4`` ran the divider bench (both div2
+instances and divreset from their schematics, driven through a copy of the
+buffer) at every crossing, on 2026-12-26 in a clean clone of commit dfa6224
+with no tracked file changed (``build/crossings/commit.txt``), in 513 s. The
+110 C crossings ran in the 110 C copy, whose patch touches only the core's
+netlists, so their divider figures are the product's own. The release delay
+stays within 40 to 120 ns at every crossing: shortest at fast_cold, longest
+at slow, and the passives move it most (slow_passives_bcs 59.6 ns against
+86.4 ns at slow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - reset release (ns)
+     - reset assert (ns)
+     - division errors, 3.2 GHz
+     - duty cycle, farthest (%)
+     - current (mA)
+     - input capacitance (fF)
+   * - slow
+     - 86.4
+     - 0.83
+     - 0
+     - 52.68
+     - 0.249
+     - 5.16
+   * - fast_cold
+     - 54.7
+     - 0.58
+     - 0
+     - 51.34
+     - 0.261
+     - 5.58
+   * - fast_50c_low_supply
+     - 54.8
+     - 0.61
+     - 0
+     - 51.26
+     - 0.264
+     - 5.57
+   * - slow_passives_bcs
+     - 59.6
+     - 0.85
+     - 0
+     - 52.68
+     - 0.249
+     - 5.16
+   * - fast_passives_wcs_50c
+     - 79.5
+     - 0.50
+     - 0
+     - 51.07
+     - 0.295
+     - 5.64
+   * - fast (110 C)
+     - 56.0
+     - 0.54
+     - 0
+     - 50.99
+     - 0.300
+     - 5.63
+   * - fast_low_supply (110 C)
+     - 55.9
+     - 0.63
+     - 0
+     - 51.13
+     - 0.268
+     - 5.57
+   * - fast_passives_wcs (110 C)
+     - 81.4
+     - 0.53
+     - 0
+     - 50.99
+     - 0.300
+     - 5.63
+
 Not run
 -------
 
 The following were not run at the crossings: clock, push and the mismatch
-samples of duty_mismatch. Neither were ss at 110 C and ff at -20 C with 1.26 V,
+samples of duty_mismatch and div2_duty_mismatch. Apart from the divider bench,
+every figure on this page comes from commit 5446410, before the dividers
+were added, and was not run again. Neither were ss at 110 C and ff at -20 C with 1.26 V,
 which the specification's list of crossings does not name. The fast corner
 itself was run only on the 110 C copy, so its rows stay pending until a PDK
 release with a corrected varactor model is installed. The loss bench was not

@@ -4,8 +4,9 @@ Oravo 2.4 GHz LC VCO
 Oravo is a 2.2 to 2.6 GHz LC voltage-controlled oscillator on IHP SG13G2,
 delivered as hard IP for the clock PLL of a processor. It runs from the same
 1.2 V rail as the logic around it, so it is built to hold its frequency when
-that rail moves. The output is a differential CMOS clock for a divider or a
-phase detector placed next to it.
+that rail moves. The output is a differential CMOS clock for a phase detector
+placed next to it, and the first stage of the PLL's feedback divider sits
+beside the oscillator and gives that clock divided by two on its own pins.
 
 Design
 ------
@@ -59,6 +60,27 @@ point through an rhigh feedback resistor, followed by an output inverter sized
 for 20 fF. While en is low the first inverter is pulled up and the output is
 held low.
 
+The first divider stage, div2, is a static CMOS master-slave divide-by-two
+(34 transistors). Each latch is a clocked inverter, an inverter and a clocked
+keeper. An inverter on each clock pin makes the internal clock phases, so
+each pin sees under 6 fF. The master is open while outp is low and the slave
+while outp is high, and the master reads the slave's clocked node, so the
+state toggles on every rising edge of outp. The whole IP uses it twice: the
+first instance takes outp and outn and drives the div2p and div2n pins, and
+the second takes div2p and div2n and drives an internal div4 pair, loaded by
+an estimated standard-cell clock pin and its wire (5 fF a side), which the
+band search of the next release will count.
+
+The dividers' reset, divreset, is made from en: two inverters charge a
+0.42 pF cap_cmim through an rppd of about 258 kohm, and an NMOS on the
+inverse of en discharges it within a nanosecond when en falls, so that a
+short en-low pulse restarts the dividers with the oscillator. Three
+inverters, the first with 0.5 um channels, square the ramp into rst. rst
+holds both dividers' outputs low through their output NOR gates. The latches
+keep running, so at release each output takes its latch's state at no
+particular phase of the clock and its first period may be short. div2 and
+divreset are schematics in this release, so their figures are marked S.
+
 The core is drawn (150 x 180 um, common-centroid pairs, symmetric tank) and
 every transistor figure below is taken on its extracted netlist, with the
 bias block and the buffers as schematics.
@@ -103,7 +125,14 @@ Ports
    * - outp, outn
      - output
      - CMOS
-     - differential clock, 20 fF per side
+     - differential clock, 20 fF per side, plus the first divider's input
+       (under 6 fF) and its 2 fF wire
+   * - div2p, div2n
+     - output
+     - CMOS
+     - outp divided by two and its complement, 10 fF per side; both low
+       while en is low and until the dividers' reset releases, 40 to 120 ns
+       after en rises
 
 Operating conditions
 --------------------
@@ -132,22 +161,27 @@ Where the figures come from
 Every figure on this page is marked with its source:
 
 * E, the extracted layout. The core is simulated from our own netlist with
-  parasitics (``layout/extract.py``, from the drawn GDS), with the bias block
-  and both buffers as schematics, the coil model and the wire loads outside
-  the core. These are transistor-level ngspice runs.
+  parasitics (``layout/extract.py``, from the drawn GDS), with the bias block,
+  both buffers, the dividers and their reset as schematics, the coil model
+  and the wire loads outside the core. These are transistor-level ngspice
+  runs. The clock bench runs the whole IP. The benches that read only the
+  tank (startup, tune, push, core_tank and the transistor runs of the model
+  and phase-noise benches) run the oscillator and its buffers without the
+  dividers (``oravo_osc`` in ``spice/oravo.spice``), with the first
+  divider's input at its 6 fF limit and its 2 fF wire on outp and outn,
+  because the dividers' 79 transistors doubled each of those runs.
 * S, the schematic. Every block as drawn in xschem, with estimated wire
   loads in place of the layout.
 * M, the Verilog-A model (``model/oravo_vco.va``), whose parameters come from
   block runs at the same corner.
 
 Unless stated otherwise, every figure comes from the ``signoff run`` of
-each configuration that ``.ci/run`` made on a clean clone of commit db6e8ff,
-whose run tree records that commit (README, Results). The buffer's loop is
-marked S because that bench runs the buffer schematic alone. The plots are
-drawn by ``make plots`` from the CI run tree of commit 5446410, whose
-transistor waveforms the later commits do not change, with the model's tuning
-curves run on that commit before the model's runs were lengthened from 150 to
-300 ns. doc/plots.rst records what each was drawn from. The figures of the earlier releases, with their commits, are in
+each configuration that ``.ci/run`` made on a clean clone of commit dfa6224,
+whose run tree records that commit (README, Results). The buffer's loop and
+the divider bench are marked S because those benches run schematics alone.
+The plots are drawn by ``make plots`` from the CI run tree of commit
+dfa6224, with the model's tuning curves run on that commit.
+doc/plots.rst records what each was drawn from. The figures of the earlier releases, with their commits, are in
 doc/layout_cost.rst and doc/failures.rst.
 
 The specification's fast corner is ff, 1.26 V and 110 C. It is not
@@ -187,8 +221,8 @@ tuning and buffer rows from ``make crossings`` and the others from
    * - start-up, amplitude within 10 % (ns after en)
      - at most 200
      - E
-     - 64.6
-     - 70.6
+     - 64.1
+     - 70.2
      - not simulated
      - 61.9
      - 63.6
@@ -235,39 +269,39 @@ tuning and buffer rows from ``make crossings`` and the others from
    * - supply pushing, largest (MHz/V)
      - at most 80, stretch 30
      - E
-     - 13.4
-     - 12.3
+     - 13.3
+     - 12.2
      - not simulated
-     - 13.2
+     - 13.1
      - 11.9
    * - supply current, enabled (mA)
      - at most 8 at tt
      - E
-     - 3.21
-     - 2.95
+     - 3.53
+     - 3.24
      - not simulated
-     - 3.49
+     - 3.85
      - 3.68
    * - output swing (% of vdd)
      - at least 90
      - E
-     - 103.9
-     - 106.1
+     - 103.6
+     - 103.5
      - not simulated
-     - 102.4
+     - 102.3
      - 101.9
    * - clock valid after en (ns)
      - at most 200
      - E
      - 11.6
-     - 26.3
+     - 26.6
      - not simulated
-     - 6.3
+     - 7.6
      - 5.9
    * - duty cycle, 16 mismatch samples (%)
      - 47 to 53, tt
      - E
-     - 50.16 to 51.11
+     - 49.35 to 51.01
      -
      -
      -
@@ -292,14 +326,14 @@ tuning and buffer rows from ``make crossings`` and the others from
      - at most 1
      - M and E
      - 0.188
-     - 0.230
+     - 0.229
      - not simulated
      - 0.161
      - 0.154
    * - tail headroom, least source-drain voltage (V), own row
      - at least 0.15
      - E
-     - 0.273
+     - 0.272
      - 0.172
      - not simulated
      - 0.387
@@ -340,8 +374,9 @@ resistor before the inverter follows the tank, and until then both outputs
 stay high. A divider that counts rising edges can
 take that first step for an edge. We therefore treat the clock as valid from
 the clock settle time in the table below, after which every cycle of both
-outputs swings over 90 % of vdd with a duty cycle within 50 +- 3 %. Holding
-the divider in reset for 50 ns after en covers every corner simulated.
+outputs swings over 90 % of vdd with a duty cycle within 50 +- 3 %. The
+dividers beside the oscillator are held in reset until 54.7 to 86.4 ns after
+en, which covers every corner simulated (First divider and its reset).
 
 .. list-table::
    :header-rows: 1
@@ -351,9 +386,9 @@ the divider in reset for 50 ns after en covers every corner simulated.
      - slow
      - fast_50c
    * - supply current, enabled, band 3 (mA)
-     - 3.21
-     - 2.95
-     - 3.49
+     - 3.53
+     - 3.24
+     - 3.85
    * - supply current, disabled (uA)
      - 63.9
      - 61.8
@@ -368,21 +403,22 @@ the divider in reset for 50 ns after en covers every corner simulated.
      - 4.8
    * - clock valid after en, worst of three clock points (ns)
      - 11.6
-     - 26.3
-     - 6.3
+     - 26.6
+     - 7.6
    * - frequency within 0.5 % after en, bands 0 and 7 (ns)
      - 9.2, 10.4
      - 15.3, 22.2
      - 29.4, 30.9
    * - amplitude within 10 % after en, bands 0 and 7 (ns)
-     - 43.2, 64.6
-     - 41.0, 70.6
+     - 43.2, 64.1
+     - 41.0, 70.2
      - 45.5, 61.9
 
 The currents exclude the 100 uA that ibias brings in. The enabled current is
 taken over the last 40 ns of a 275 ns run in band 3 at vtune 0.6 V, and the
 disabled current over 2 to 9.5 ns of the same run, before en rises at 10 ns
-(clock bench). The tail current grows with the band code, from about 2.4 mA
+(clock bench). Both include the two dividers and their reset, about 0.32 mA
+of the enabled current at tt. The tail current grows with the band code, from about 2.4 mA
 in band 0 to 3.3 mA in band 7 at tt.
 
 .. image:: startup.png
@@ -398,7 +434,9 @@ their frequency, so the range from 2.2 to 2.6 GHz is covered at every corner
 simulated with no gap. The tuning gain falls from band 0 to band 7 because the varactor is a
 smaller share of the tank there. The table gives each band's frequency at
 vtune 0.2 and 1.0 V and the mean tuning gain between them (tune bench,
-source E).
+source E). The tune bench runs in eight pairs: pair p runs band p at
+vtune 0.2 V and band p + 1 at 1.0 V (band 0 after band 7), so each band's
+low end comes from its own pair and its high end from the pair before.
 
 .. list-table::
    :header-rows: 1
@@ -467,13 +505,17 @@ source E).
      - 2.152 to 2.260
      - 135
 
-The gain is not constant across a band. The model's curves below show it
-falling towards vtune 0.2 V, where the varactors approach their largest
-capacitance. The curves are drawn from the Verilog-A model (source M), and
-the circles are the transistor runs at the ends of each band (source E). The
-model's curves pass within 0.24 % of every transistor point.
-
-.. image:: tuning.png
+The gain is not constant across a band: the model's curves fall towards
+vtune 0.2 V, where the varactors approach their largest capacitance. On
+commit 5446410 the model's curves, drawn with 150 ns model runs, passed
+within 0.24 % of every transistor point at the ends of each band. This
+release has no tuning plot. On dfa6224 the curves bench, whose model runs
+are now 300 ns and must pass the frequency settling check, stopped at tt
+(band 2, vtune 0.6 V) and at slow (band 3, vtune 0.95 V) on the settling
+check. In the tt run the model's frequency steps by about 0.2 % after
+220 ns at the 2 ps time step, which a 1 ps step does not do
+(doc/failures.rst, doc/plots.rst). The plot
+script removes a picture that it cannot draw from the run it names.
 
 The differential tank amplitude stays between 0.66 and 0.83 V peak over every
 band and tuning end at tt, slow and fast_50c (tune bench, source E). Each
@@ -553,22 +595,139 @@ vtune 1.0 V (the fastest clock) and band 7 at vtune 0.2 V (the slowest).
      - slow
      - fast_50c
    * - duty cycle, nominal, over outp and outn and the three points (%)
-     - 50.32 to 50.81
-     - 49.51 to 49.75
-     - 50.72 to 51.09
+     - 50.16 to 50.69
+     - 49.04 to 49.52
+     - 50.65 to 51.03
    * - duty cycle, 16 mismatch samples, band 0 at vtune 1.0 V (%)
-     - 50.16 to 51.11
+     - 49.35 to 51.01
      - 
      - 
    * - swing, least (% of vdd)
-     - 103.9
-     - 106.1
-     - 102.4
+     - 103.6
+     - 103.5
+     - 102.3
 
 The mismatch samples run with the kit's mismatch models and fixed seeds, at
 tt only, and only at the point that bounds the duty cycle. The swing can
 exceed vdd by a few percent because the output overshoots both rails
 slightly on each edge.
+
+First divider and its reset
+---------------------------
+
+div2p and div2n give the oscillator's clock divided by two. They are low
+while en is low, and they stay low after en rises until the dividers' reset
+releases, 54.7 to 86.4 ns after en over the corners (table below), well after
+the clock is valid (at most 26.6 ns). The first rise of each output after the
+release follows the reset, at no particular phase of the clock, so its first
+period may be short; from its second rise on, every period is exactly two
+periods of outp. When en falls the reset asserts within 0.9 ns and holds both
+outputs low again, so a short en-low pulse restarts the dividers with the
+oscillator. The plot shows both starts at tt in band 0 at vtune 1.0 V: from
+rest, and after en has been low for 20 ns (clock bench, source E for the
+oscillator and S for the dividers).
+
+.. image:: divider.png
+
+The divider bench drives both dividers through a copy of the buffer from a
+0.33 V sinusoid through 50 ohm on each side, so the clock has the buffer's
+real edges, with en rising at 10 ns: 3.2 GHz (17 % above the fastest clock,
+band 0 at vtune 1.0 V and fast_50c) for the division count, with en falling
+at 200 ns for the assert delay, then 2.4 GHz for the duty cycle, the current
+and the input capacitance. It holds no varactor, so its fast column is a
+real 110 C run. Source S.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (source S), own rows
+     - Limit
+     - tt
+     - slow
+     - fast_50c
+     - fast (110 C)
+   * - reset release after en rises (ns)
+     - 40 to 120
+     - 68.6
+     - 86.4
+     - 54.7
+     - 56.0
+   * - reset assert after en falls (ns)
+     - at most 5
+     - 0.64
+     - 0.83
+     - 0.51
+     - 0.54
+   * - output periods that are not two (four) input periods, 3.2 GHz
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - output periods counted at 3.2 GHz, div2p and div4p
+     - at least 40
+     - 191, 95
+     - 163, 80
+     - 213, 106
+     - 211, 105
+   * - duty cycle, farthest from 50 % of div2p, div2n, div4p, div4n, 2.4 GHz (%)
+     - 47 to 53
+     - 51.82
+     - 52.68
+     - 51.07
+     - 50.99
+   * - supply current of both dividers, 2.4 GHz (mA)
+     - at most 0.5
+     - 0.270
+     - 0.249
+     - 0.295
+     - 0.300
+   * - input capacitance on outp or outn, larger (fF)
+     - at most 6
+     - 5.38
+     - 5.16
+     - 5.64
+     - 5.63
+
+In the whole IP the clock bench gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (source E, dividers S)
+     - Limit
+     - tt
+     - slow
+     - fast_50c
+   * - divider edges before the clock is valid, after both rises of en (own row)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - div2p starts after en, from rest (ns)
+     -
+     - 68.7
+     - 86.9
+     - 54.8
+   * - duty cycle of div2p and div2n, nominal, band 3 at vtune 0.6 V (%)
+     -
+     - 49.18, 50.50
+     - 50.23, 49.25
+     - 49.16, 51.32
+   * - duty cycle of div2p and div2n, 16 mismatch samples, band 0 at vtune 1.0 V (%), own row
+     - 47 to 53, tt
+     - 48.00 to 52.12
+     -
+     -
+
+The dividers draw their current from vdd, and it is part of the supply
+current in the table above (0.32 mA more than the oscillator's
+3.21 mA at tt in the CI run of commit db6e8ff, before the dividers). While en is low the dividers' clocks
+stop low and both dividers draw leakage only: the disabled current is
+63.9 uA at tt, as in the release before. The div4 pair inside the
+IP carries outp divided by four for the band search of the next release.
+Its duty cycle is the widest of the four outputs in the divider bench
+(div4p at slow), because div2p comes one inverter after div2n.
 
 Phase noise
 -----------
@@ -727,3 +886,7 @@ prints. In this release they are:
   fast_50c and the 110 C estimate in its place;
 * the core's added capacitance, 131 fF against a layout budget of 100 fF a
   node, after three layout attempts;
+* the automatic band search, its planted logic fault and its rows, which
+  come in the next release;
+* the drawn bias, buffer, div2 and divreset, which are schematics in this
+  release.

@@ -360,7 +360,9 @@ corner named, in the run named in the README's results table unless stated.
        buffer.
      - minor
      - The reset is a leaf of its own, shared by both dividers
-       (xschem/divreset.sch, about 530 um2 of rppd and cap_cmim), and the
+       (xschem/divreset.sch: a 16.6 um square cap_cmim, 276 um2, and an
+       rppd 0.5 um wide with l = 17.2 um and b = 27 bends, about 258 kohm;
+       the drawn leaf will give its area), and the
        4 fF wire estimate stays beside the buffer's extraction.
      - The reset leaf in the divider bench (row reset_release); its own
        configuration and the buffer's extracted capacitance come with the

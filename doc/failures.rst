@@ -316,3 +316,20 @@ ngspice reads as output redirection: it wrote a file named ``1e-12`` into the
 run folder and kept the bare difference as the flag. That is zero only in the
 nominal run, so the runs took the right branch (a two-line ngspice deck shows
 both), but by chance. The test is now ``gt``.
+
+Model curves that move with the time step (open)
+------------------------------------------------
+
+``make plots`` on the CI run tree of dfa6224 drew every plot but the tuning
+curves: the curves bench stopped at tt on band 2 at vtune 0.6 V and at slow
+on band 3 at vtune 0.95 V, because the model's frequency moved by 398 and
+480 ppm over the last 40 cycles of the 300 ns run, more than the 200 ppm
+that the settling check allows. In the tt run the frequency holds at
+2.4392 GHz to 2.4391 GHz until about 220 ns and then steps down to
+2.4340 GHz. The same deck with a 1 ps step settles at 2.43708 GHz by 65 ns
+and holds there to 400 ns, and with the trapezoidal method at 2 ps it settles
+at 2.43250 GHz. So at the 2 ps step the model's frequency depends on the
+integration by about 0.2 %, which is a fifth of the model_frequency limit
+(1 %). The model bench in CI passed its settling checks at its three points
+and was not changed. Cause not found yet; the next step is to rerun the
+model bench and the curves with a 1 ps step and compare.

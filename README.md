@@ -1,6 +1,6 @@
 # Oravo
 
-Oravo is a 2.2 to 2.6 GHz LC voltage-controlled oscillator on IHP SG13G2, built as hard IP for the clock PLL of a processor. It shares a 1.2 V rail with switching logic, so the figure we watch most is supply pushing. A complementary cross-coupled pair drives a tank made of a lumped coil model, an accumulation varactor array, a fixed MIM capacitor and a 3-bit switched MIM bank. Two AC-coupled self-biased buffers turn the tank voltage into a differential CMOS clock.
+Oravo is a 2.2 to 2.6 GHz LC voltage-controlled oscillator on IHP SG13G2, built as hard IP for the clock PLL of a processor. It shares a 1.2 V rail with switching logic, so the figure we watch most is supply pushing. A complementary cross-coupled pair drives a tank made of a lumped coil model, an accumulation varactor array, a fixed MIM capacitor and a 3-bit switched MIM bank. Two AC-coupled self-biased buffers turn the tank voltage into a differential CMOS clock. Beside them sits the first stage of the PLL's feedback divider: a static CMOS divide-by-two that drives the div2p and div2n pins, a second one that divides again into an internal div4 pair for the band search of the next release, and a delayed reset that holds both with their outputs low until 40 to 120 ns after en rises.
 
 ```
  vdd ────┬───────────────────────────────┬───────────────┐
@@ -15,33 +15,52 @@ Oravo is a 2.2 to 2.6 GHz LC voltage-controlled oscillator on IHP SG13G2, built 
          │ fixed MIM, 3-bit bank  │     buffer     buffer
          └──────────┬─────────────┘       │          │
  vss ───────────────┴─────────────────── outp       outn
+
+ outp, outn ──► div2 ──► div2p, div2n (pins) ──► div2 ──► div4p, div4n (internal)
+                 ▲                                ▲
+ en ──► divreset ┴─────────── rst ────────────────┘
 ```
 
 ## Results
 
-Every transistor row is judged on the drawn core's extracted netlist (our own, written by `layout/extract.py` from the GDS), with the bias block and the buffers as schematics and the coil model and wire loads outside the core. The extracted (E) and model (M) figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit db6e8ff, whose run tree records that commit, and each is the worst over its runs at that corner. Every amplitude, frequency and duty cycle is the mean over the last 40 cycles of its run, and the supply current the mean over its last 40 ns, each accepted only when it moved by at most 1 mV, 200 ppm, 0.2 points or 0.5 % from the window before. The schematic figures of the release before the core was drawn, with their commits, are in `doc/layout_cost.rst`.
+Every transistor row is judged on the drawn core's extracted netlist (our own, written by `layout/extract.py` from the GDS), with the bias block, the buffers, the dividers and their reset as schematics and the coil model and wire loads outside the core. The clock bench runs the whole IP. The benches that read only the tank (startup, tune, push, core_tank, and the transistor runs of the model and phase-noise benches) run the oscillator and its buffers alone (`oravo_osc` in `spice/oravo.spice`) with the first divider's input at its 6 fF limit and its 2 fF wire on outp and outn, because the dividers' 79 transistors doubled each of those runs; a test keeps `oravo_osc` equal to the oscillator part of `oravo`. The extracted (E) and model (M) figures come from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit dfa6224, whose run tree records that commit, and each is the worst over its runs at that corner. Every amplitude, frequency and duty cycle is the mean over the last 40 cycles of its run, and the supply current the mean over its last 40 ns, each accepted only when it moved by at most 1 mV, 200 ppm, 0.2 points or 0.5 % from the window before. The schematic figures of the release before the core was drawn, with their commits, are in `doc/layout_cost.rst`.
 
 The fast corner (ff, 1.26 V, 110 C) cannot be simulated, because the PDK's svaricap model gives a NaN capacitance above about 52.5 C and every run with the varactor stops at its first time point. Its rows are listed in `signoff/pending`, and fast_50c (ff, 1.26 V, 50 C, bcs) stands in. The 110 C column is an estimate on a copy of the extracted core whose varactor substrate pins are tied to their wells, from `make crossings` (startup, tune and bufloop) and `make hot110` (push, clock, model and pnoise), both on commit 5446410 (`doc/crossings.rst`). The sign-off verdict is SIGNOFF OPEN for both configurations.
 
 | Row | Limit | tt | slow | fast_50c | fast 110 C estimate |
 |---|---|---|---|---|---|
-| startup_amplitude (ns) | at most 200 | 64.6 | 70.6 | 61.9 | 63.6 |
+| startup_amplitude (ns) | at most 200 | 64.1 | 70.2 | 61.9 | 63.6 |
 | startup_frequency (ns) | at most 200 | 10.4 | 22.2 | 30.9 | 28.5 |
 | cover_low (GHz) | at most 2.2 | 2.101 | 2.050 | 2.152 | 2.156 |
 | cover_high (GHz) | at least 2.6 | 2.688 | 2.651 | 2.725 | 2.725 |
 | cover_gaps (MHz) | at most 0 | 0 | 0 | 0 | 0 |
 | amplitude (V peak) | at least 0.6 | 0.685 | 0.662 | 0.674 | 0.659 |
-| pushing (MHz/V) | at most 80, stretch 30 | 13.4 | 12.3 | 13.2 | 11.9 |
-| supply_current (mA) | at most 8, tt only | 3.21 | | | |
-| clock_typical (% of vdd) | at least 90, tt only | 103.9 | | | |
-| clock (% of vdd) | at least 90 | 103.9 | 106.1 | 102.4 | 101.9 |
-| clock_settle (ns) | at most 200 | 11.6 | 26.3 | 6.3 | 5.9 |
-| duty_mismatch (%) | 47 to 53, 16 samples at tt | 50.16 to 51.11 | | | |
+| pushing (MHz/V) | at most 80, stretch 30 | 13.3 | 12.2 | 13.1 | 11.9 |
+| supply_current (mA), both dividers included | at most 8, tt only | 3.53 | | | |
+| clock_typical (% of vdd) | at least 90, tt only | 103.6 | | | |
+| clock (% of vdd) | at least 90 | 103.6 | 103.5 | 102.3 | 101.9 |
+| clock_settle (ns) | at most 200 | 11.6 | 26.6 | 7.6 | 5.9 |
+| duty_mismatch (%) | 47 to 53, 16 samples at tt | 49.35 to 51.01 | | | |
 | buffer_stability (deg) | at least 60 | 76.9 | 77.0 | 78.1 | 78.6 |
 | phase_noise (dBc/Hz), estimate from .noise and Leeson's equation, M and E | at most -105, stretch -115 | -119.7 | -121.0 | -117.3 | -117.2 |
-| model_frequency (%), M against E | at most 1 | 0.188 | 0.230 | 0.161 | 0.154 |
-| tail_headroom (V), own row | at least 0.15 | 0.273 | 0.172 | 0.387 | 0.391 |
+| model_frequency (%), M against E | at most 1 | 0.188 | 0.229 | 0.161 | 0.154 |
+| tail_headroom (V), own row | at least 0.15 | 0.272 | 0.172 | 0.387 | 0.391 |
 | tail_headroom_slow (V), own row | at least 0.15, slow only | | 0.172 | | |
+
+The 110 C estimate of the clock rows and supply current was made before the dividers were added and was not run again. The dividers' own rows, on the schematics of div2 and divreset, are below. The divider bench holds no varactor, so its fast column is a real 110 C run; the clock bench holds the oscillator, so its fast corner is not simulated.
+
+| Own row | Bench | Limit | tt | slow | fast_50c | fast (110 C) |
+|---|---|---|---|---|---|---|
+| div_early_edges (edges before the clock is valid, after both rises of en) | clock | 0 | 0 | 0 | 0 | not simulated |
+| div2_duty_mismatch (%), div2p and div2n | clock | 47 to 53, 16 samples at tt | 48.00 to 52.12 | | | |
+| div_errors (periods at 3.2 GHz not two or four input periods) | divider | 0 | 0 | 0 | 0 | 0 |
+| div_duty (%), farthest of the four outputs from 50 % | divider | 47 to 53 | 51.82 | 52.68 | 51.07 | 50.99 |
+| div_current (mA), both dividers at 2.4 GHz | divider | at most 0.5 | 0.270 | 0.249 | 0.295 | 0.300 |
+| div_input_load (fF) | divider | at most 6 | 5.38 | 5.16 | 5.64 | 5.63 |
+| reset_release (ns after en rises) | divider | 40 to 120 | 68.6 | 86.4 | 54.7 | 56.0 |
+| reset_assert (ns after en falls) | divider | at most 5 | 0.64 | 0.83 | 0.51 | 0.54 |
+
+div2p starts 68.7 ns after en at tt, 86.9 ns at slow and 54.8 ns at fast_50c in the clock bench, after 20 ns of en low it starts again after the same delay, and both outputs stay low until then. The first rise of each divider output after the reset releases follows the reset, at no particular phase of the clock, so its first period may be short; the divider bench counts periods from each output's second rise. While en is low the IP draws 63.9 uA at tt, as before the dividers. The datasheet's section on the first divider gives the timing plot and the nominal duty cycles.
 
 The phase-noise figure is the worst of bands 0, 3 and 7, and takes its signal amplitude from the model. The 110 C model and phase-noise figures come from model runs of 150 ns, before the model's runs were lengthened to 300 ns (`doc/failures.rst`), and were not run again. The buffer's loop runs on the buffer schematic alone, which holds no varactor, so its fast column is a real 110 C run.
 
@@ -49,7 +68,7 @@ Band 7, every bank unit on, has the least amplitude everywhere and the least tai
 
 The drawn core alone is judged by `signoff/oravo_core.toml`, whose row core_amplitude (at least 0.6 V in bands 0 and 7) runs the core_tank bench: the extracted core loaded by the coil model, the straps outside the core and both buffers, with its tail fed by the bias block. It gave 0.764 and 0.709 V at tt, 0.793 and 0.690 V at slow and 0.716 and 0.696 V at fast_50c (bands 0 and 7). The core passes signoff's drc, lvs and pex, and our own LU.b and wide-metal spacing script (`make rules`). The extraction adds 131 fF to ground on tp and 127 fF on tn, over the 100 fF budget, and 60 fF between them.
 
-At tt in band 3 with vtune at 0.6 V, the clock bench gives 2.372 GHz with a differential tank amplitude of 0.731 V peak, and the whole IP draws 3.21 mA enabled and 63.9 uA disabled. The datasheet, `doc/datasheet.rst`, gives the figures by band and corner, start-up and the state of the outputs, the phase-noise method and the model, with plots drawn by `make plots` from the CI run tree of commit 5446410 (`doc/plots.rst`), whose transistor waveforms the later commits do not change.
+At tt in band 3 with vtune at 0.6 V, the clock bench gives 2.372 GHz with a differential tank amplitude of 0.731 V peak, and the whole IP draws 3.53 mA enabled, of which about 0.32 mA goes to the dividers, and 63.9 uA disabled. The datasheet, `doc/datasheet.rst`, gives the figures by band and corner, start-up and the state of the outputs, the phase-noise method and the model, with plots drawn by `make plots` from the CI run tree of commit dfa6224 (`doc/plots.rst`). The tuning plot is missing in this release: the model's curve runs at tt and slow failed their frequency settling check. In the tt run the model's frequency depends on the time step by about 0.2 %; the cause is open (`doc/failures.rst`).
 
 ### Planted faults
 
@@ -65,25 +84,25 @@ The band-2 switch fault also moves the model. The model bench on a copy of commi
 
 ### Time
 
-That `.ci/run` took 25 minutes on 8 cores, with about 153 minutes of simulation summed over its runs against a budget of 220 CPU minutes. The same check on commit 5446410, alone on the machine, took 21 minutes and 136 minutes. The run times below are from each run folder's first and last file times in the run of db6e8ff, so they count waiting for a core as well as computing:
+That `.ci/run` took 35 minutes (34:34) on 8 cores and 223 CPU minutes (user and system time of the whole job, with the Python tests and the build), against the plan's budget of 220 CPU minutes and about 30 minutes: 3 CPU minutes over it. The run times below are from each run folder's first and last file times in that run, so they count waiting for a core as well as computing:
 
 | Bench | Runs | CPU minutes | Longest run (min) |
 |---|---|---|---|
-| tune | 4 corners, 16 transients each | 48.0 | 16.0 |
-| push | 32 | 26.9 | 1.2 |
-| clock | 4 corners and 16 mismatch samples | 20.2 | 2.6 |
-| core_tank | 8 | 18.2 | 3.1 |
-| model | 4 | 15.5 | 5.3 |
-| planted faults | 2 + 2 startup runs, and one layout rebuild with lvs | 11.3 | 2.9 |
-| startup | 8 | 6.5 | 1.1 |
-| pnoise | 4 | 6.4 | 2.2 |
+| tune | 4 corners, 8 pairs each | 62.7 | 2.7 (tt, pair 4) |
+| clock | 4 corners and 16 mismatch samples, whole IP with both dividers | 58.7 | 9.1 (fast_50c) |
+| push | 32 | 36.8 | 1.9 |
+| model | 4 | 19.8 | 6.7 |
+| startup | 8, and 4 for the planted faults | 13.4 | 1.4 |
+| divider | 4 | 11.4 | 2.9 |
+| pnoise | 4 | 8.7 | 3.0 |
+| core_tank | 8 | 7.6 | 1.3 |
 | bufloop | 4 | under 0.1 | |
 
-The fast-corner runs stop at their first time point, so they take almost nothing. The tune, startup, core_tank and clock decks run 275 ns so that the amplitude settles, which lengthened the tune bench most. `make` itself (the clock bench at tt without samples) takes about 3 minutes on one core.
+The longest single run is the clock bench's at fast_50c (9.1 minutes): it holds three transients of 275, 320 and 320 ns on the whole IP. Before this release the tune bench's single run of 16 transients took 16 minutes (run of db6e8ff); its longest pair now takes 2.7. The fast-corner runs stop at their first time point, so they take almost nothing. The dividers and their reset add 79 transistors to the oscillator's 59 transistors and 10 varactors, and a whole-IP run takes about twice as long with them: in a first CI run of commit 985a3ee, stopped before it ended, the tune bench had taken 131 CPU minutes and push 74 with the whole IP in every bench, which is why the benches that read only the tank run `oravo_osc`. `make` itself (the clock bench at tt without samples, whole IP) takes about 9 minutes on one core: the clock bench alone took 8.6 minutes at tt, timed once while this release was built.
 
-Open items are listed in `signoff/pending`, which CI prints: the fast-corner rows and the core's capacitance budget. Design failures met so far are in `doc/failures.rst`, the design review table with the test that covers each finding is in `doc/design_review.rst`, and the hot corner estimate, the crossings and the tables of tank loss and tail headroom by element are in `doc/crossings.rst`.
+Open items are listed in `signoff/pending`, which CI prints: the fast-corner rows, the core's capacitance budget, the band search and its rows, and the drawn bias, buffer and divider leaves, which come in later releases. Design failures met so far are in `doc/failures.rst`, the design review table with the test that covers each finding is in `doc/design_review.rst`, and the hot corner estimate, the crossings and the tables of tank loss and tail headroom by element are in `doc/crossings.rst`.
 
-The coil is not drawn. It is a five-element pi model (series L and R, feedback capacitance, two unequal shunt capacitances) owned by the Python package in `coil/`, and the core is sized against that model. The core is drawn (`layout/`), and every row is judged on its extracted netlist, with bias and buffers as schematics.
+The coil is not drawn. It is a five-element pi model (series L and R, feedback capacitance, two unequal shunt capacitances) owned by the Python package in `coil/`, and the core is sized against that model. The core is drawn (`layout/`), and every row is judged on its extracted netlist, with bias, buffers, dividers and the dividers' reset as schematics.
 
 ## Ports
 
@@ -95,7 +114,8 @@ The coil is not drawn. It is a five-element pi model (series L and R, feedback c
 | en | input | CMOS | high runs the oscillator, low stops the tail and holds both outputs low |
 | band0, band1, band2 | input | CMOS | binary band code, 7 is the lowest band |
 | vtune | input | 0.2 to 1.0 V | varactor wells |
-| outp, outn | output | CMOS | 20 fF per side |
+| outp, outn | output | CMOS | 20 fF per side, plus the first divider's input (under 6 fF, divider bench) and its 2 fF wire |
+| div2p, div2n | output | CMOS | outp divided by two and its complement, 10 fF per side; both low while en is low and until the reset releases, 40 to 120 ns after en rises |
 
 ## Tools
 
@@ -116,7 +136,7 @@ Other targets:
 | `make doc/core_layout.png` | draws the layout picture |
 | `make model` | compiles `model/oravo_vco.va` with OpenVAF into `build/model/oravo_vco.osdi` |
 | `make hot110` | runs the benches once at the fast corner (110 C) on a copy with the varactor well diode bypassed, outside CI (`doc/crossings.rst`); `BENCHES="model pnoise"` picks benches |
-| `make crossings` | runs each block's shortest bench (startup, tune, bufloop, bias) once at every crossing of process, supply, temperature and passives in `benches/crossings.toml`, the 110 C ones in the copy that `make hot110` uses, outside CI, into `build/crossings/` with the commit it ran (`doc/crossings.rst`) |
+| `make crossings` | runs each block's shortest bench (startup, tune, bufloop, bias, divider) once at every crossing of process, supply, temperature and passives in `benches/crossings.toml`, the 110 C ones in the copy that `make hot110` uses, outside CI, into `build/crossings/` with the commit it ran (`doc/crossings.rst`) |
 | `make plots` | runs the model's tuning curves at tt, slow and fast_50c into `build/plots/`, draws the datasheet plots in `doc/` from the run tree `RUN` (default `build/signoff/oravo`) and records in `doc/plots.rst` what each was drawn from, outside CI |
 | `make blocks` | runs the block benches (bias, varactor C-V, tank capacitance, tank loss by element, tail headroom by element) at tt, slow and fast_50c |
 | `make coil`, `make check-coil` | rewrites `spice/coil.spice` from the coil model, or fails if the committed file differs |
@@ -125,7 +145,7 @@ Other targets:
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols: core, bias, buffer |
+| xschem/ | leaf schematics and symbols: core, bias, buffer, div2 (divide-by-two), divreset (the dividers' delayed reset) |
 | spice/ | hand-written top level, the generated coil subcircuit, estimated wire loads outside the core |
 | layout/ | the Magic script that draws the core, its KLayout steps, the extraction script, the picture script and the own rule script |
 | benches/ | ngspice decks, their shared fixture, the post-processing of cycle figures, the command benches for the buffer loop, the model, the phase-noise estimate and the tank loss, the 110 C copy and the crossings configuration with their scripts |
