@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy
 
-from measure import (CURRENT_DRIFT_BOUND, DUTY_DRIFT_BOUND, SETTLE_CYCLES, MeasureError, column, crossings,
-                     duty_cycles, emit, final, read_wrdata, settled_current, swings, window, window_drift)
+from measure import (CURRENT_DRIFT_BOUND, SETTLE_CYCLES, MeasureError, column, crossings, emit, final,
+                     furthest_from_half, read_wrdata, settled_current, settled_duty, swings, window_drift)
 
 # outputs and their division ratio against the buffer clock
 OUTPUTS = {"div2p": 2, "div2n": 2, "div4p": 4, "div4n": 4}
@@ -107,25 +107,17 @@ def run_errors(folder, vdd):
 
 
 def run_duty(data, path, vdd):
-    worst = None
+    """Settled duty cycle of each output, and the one furthest from 50 % (as the clock bench takes div2p and div2n)."""
+    time = column(data, "time", path)
+    duties, drifts = {}, {}
     for name in OUTPUTS:
-        value = column(data, f"v({name})", path)
-        try:
-            cut_time, cut_value = window(column(data, "time", path), value, count=2 * SETTLE_CYCLES + 2, level=vdd / 2)
-            duty = duty_cycles(cut_time, cut_value, vdd / 2)[2]
-            drift = window_drift(duty, what="duty cycle")
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {name}: {error}") from None
-        if not abs(drift) <= DUTY_DRIFT_BOUND:
-            raise MeasureError(f"{path}: the duty cycle of {name} has not settled: it moved {drift * 100:+.3f} points "
-                               f"over the last {SETTLE_CYCLES} cycles, more than {DUTY_DRIFT_BOUND * 100:g}")
-        mean = final(duty) * 100
-        emit(f"div_duty_{name}_pct", mean)
-        emit(f"div_duty_{name}_drift_pct", drift * 100)
-        if worst is None or abs(mean - 50) > abs(worst[0] - 50):
-            worst = (mean, drift * 100)
-    emit("div_duty_pct", worst[0])
-    emit("div_duty_drift_pct", worst[1])
+        duty, drift = settled_duty(time, column(data, f"v({name})", path), vdd, path, name)[:2]
+        duties[name], drifts[name] = duty * 100, drift * 100
+        emit(f"div_duty_{name}_pct", duties[name])
+        emit(f"div_duty_{name}_drift_pct", drifts[name])
+    worst = furthest_from_half(list(duties.values()))
+    emit("div_duty_pct", worst)
+    emit("div_duty_drift_pct", drifts[next(name for name in OUTPUTS if duties[name] == worst)])
 
 
 def run_current(data, path, vdd, release):

@@ -9,7 +9,7 @@ T {Each latch is a clocked inverter, an inverter and a clocked keeper. The maste
 the slave while clkp is high, and the master reads the slave's clocked node sx, so the state toggles on
 every rising edge of clkp. rst only gates the two output NORs: both outputs stay low while it is high, and
 the latches keep running, so at release each output takes the latch state at no particular clock phase
-and its first period may be short. Sizes from the divider bench: no error at 3.2 GHz at slow, duty cycle
+and its first period may be short. Sizes from the divider bench (CI run of dfa6224): no error at 3.2 GHz at slow, duty cycle
 within 47.9 to 52.7 % at 2.4 GHz at every corner, under 6 fF on each clock pin.} -700 -560 0 0 0.25 0.25 {}
 C {ipin.sym} -1000 -300 0 0 {name=p1 lab=clkp}
 C {ipin.sym} -1000 -260 0 0 {name=p2 lab=clkn}

@@ -98,7 +98,7 @@ That `.ci/run` took 35 minutes (34:34) on 8 cores and 223 CPU minutes (user and 
 | core_tank | 8 | 7.6 | 1.3 |
 | bufloop | 4 | under 0.1 | |
 
-The longest single run is the clock bench's at fast_50c (9.1 minutes): it holds three transients of 275, 320 and 320 ns on the whole IP. Before this release the tune bench's single run of 16 transients took 16 minutes (run of db6e8ff); its longest pair now takes 2.7. The fast-corner runs stop at their first time point, so they take almost nothing. The dividers and their reset add 79 transistors to the oscillator's 59 transistors and 10 varactors, and a whole-IP run takes about twice as long with them: in a first CI run of commit 985a3ee, stopped before it ended, the tune bench had taken 131 CPU minutes and push 74 with the whole IP in every bench, which is why the benches that read only the tank run `oravo_osc`. `make` itself (the clock bench at tt without samples, whole IP) takes about 9 minutes on one core: the clock bench alone took 8.6 minutes at tt, timed once while this release was built.
+The longest single run is the clock bench's at fast_50c (9.1 minutes): it holds three transients of 275, 320 and 320 ns on the whole IP. Before this release the tune bench's single run of 16 transients took 16 minutes (run of db6e8ff); its longest pair now takes 2.7. The fast-corner runs stop at their first time point, so they take almost nothing. The dividers and their reset add 79 transistors to the oscillator's 59 transistors and 10 varactors, and a whole-IP run takes about twice as long with them: in a first CI run of commit 985a3ee, stopped before it ended, the tune bench had taken 131 CPU minutes and push 74 with the whole IP in every bench, which is why the benches that read only the tank run `oravo_osc`. `make` itself (the clock bench at tt without samples, whole IP) takes about 9 minutes on one core: the clock bench's tt run took 8.6 minutes in the CI run of 8b4ed44, where it shared the machine with other runs.
 
 Open items are listed in `signoff/pending`, which CI prints: the fast-corner rows, the core's capacitance budget, the band search and its rows, and the drawn bias, buffer and divider leaves, which come in later releases. Design failures met so far are in `doc/failures.rst`, the design review table with the test that covers each finding is in `doc/design_review.rst`, and the hot corner estimate, the crossings and the tables of tank loss and tail headroom by element are in `doc/crossings.rst`.
 
