@@ -6,7 +6,7 @@ CELLS := core bias buffer div2 divreset
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists layout coil check-coil model clock blocks hot110 crossings plots rules test clean
+.PHONY: all netlists layout coil check-coil model logic cosim flow clock blocks hot110 crossings plots rules test clean
 
 all: clock
 
@@ -53,6 +53,20 @@ build/model/oravo_vco.osdi: model/oravo_vco.va
 	@mkdir -p build/model
 	openvaf --target_cpu generic -o $@ $<
 
+# band search testbench for Icarus, which benches/logic.py also builds in its run folder
+logic: build/logic/logic_tb.vvp
+
+build/logic/logic_tb.vvp: $(wildcard rtl/*.sv) benches/logic_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+# band search for ngspice's d_cosim, in the search and searchmodel benches
+cosim: build/logic/search_cosim.vvp
+
+build/logic/search_cosim.vvp: benches/search_cosim.sv $(wildcard rtl/*.sv)
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
 # main job: the output clock at the typical corner
 clock: netlists layout
 	signoff sim signoff/oravo.toml clock --corner tt --samples 0
@@ -91,13 +105,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Each run tree gets the commit it was run from, with any tracked file that differs,
 # so the datasheet's figures and plots can name it.
-test: netlists check-coil layout rules model
+test: netlists check-coil layout rules model logic cosim flow
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
 	  tree=build/signoff/$$(basename $$config .toml); \
 	  { git rev-parse HEAD && git status --porcelain --untracked-files=no; } > $$tree/commit.txt || exit 1; \
 	done
+
+# Stock OpenROAD flow on the band search, into build/flow
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

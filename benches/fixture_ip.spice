@@ -2,7 +2,7 @@
 .include sources.spice
 .include ../spice/oravo.spice
 
-xdut vdd 0 ibias en band0 band1 band2 vtune outp outn div2p div2n oravo
+xdut vdd 0 ibias en band0 band1 band2 vtune outp outn div2p div2n div4p div4n oravo
 cp outp 0 {cload}
 cn outn 0 {cload}
 

@@ -33,8 +33,12 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path):
-    """Columns of a file written with wr_singlescale and wr_vecnames set."""
+def read_wrdata(path, events=False):
+    """Columns of a file written with wr_singlescale and wr_vecnames set.
+
+    A run with XSPICE event nodes writes several rows at one time point while
+    its events settle. events=True keeps the last of them, where the analog
+    solution has taken up every event; time must still never go back."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -54,8 +58,11 @@ def read_wrdata(path):
     data = numpy.array(rows)
     if not numpy.all(numpy.isfinite(data)):
         raise MeasureError(f"{path}: holds a value that is not finite")
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
+    step = numpy.diff(data[:, 0])
+    if numpy.any(step < 0) or (not events and numpy.any(step == 0)):
         raise MeasureError(f"{path}: time does not increase")
+    if events:
+        data = data[numpy.append(step > 0, True)]
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -557,9 +564,99 @@ def run_clock(folder, points, vdd, ibias):
     emit("div2_duty_pct", furthest_from_half(divider_duties))
 
 
+# The search bench's target pins (192, 2.4 GHz) and the count's window: the
+# count is the number of div2 rising edges in 8 cycles of the 50 MHz ref.
+SEARCH_TARGET = 192
+COUNT_WINDOW = 80e-9
+
+
+def level_at(time, value, moment, path, name):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{path}: {name} is read at {moment * 1e9:.1f} ns, outside the run")
+    return float(numpy.interp(moment, time, value))
+
+
+def band_code(time, data, path, vdd, moment):
+    """The band code on the core's pins at one moment, from each pin against vdd/2."""
+    code = 0
+    for bit in range(3):
+        level = level_at(time, column(data, f"v(code{bit})", path), moment, path, f"code{bit}")
+        if abs(level - vdd / 2) < 0.4 * vdd:
+            raise MeasureError(f"{path}: code{bit} is at {level:.3f} V at {moment * 1e9:.1f} ns, not a logic level")
+        code |= (level > vdd / 2) << bit
+    return code
+
+
+def tuned_frequency(time, vdiff, begin, end, path, what):
+    """Settled frequency of the tank between two moments, from its last cycles there."""
+    inside = (time >= begin) & (time <= end)
+    _, _, frequency, _ = cycles(time[inside], vdiff[inside])
+    try:
+        drift = frequency_drift(frequency)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {what}: {error}") from None
+    return final(frequency), drift
+
+
+def run_search(folder, vdd, vtune_low, vtune_mid, vtune_high, target=SEARCH_TARGET):
+    """Time from en to done, the band chosen, and the target's place in that band's range.
+
+    vtune is held at mid range through the search and then stepped to its low
+    end and its high end, and each frequency is read once it has settled there."""
+    path = folder / "search.dat"
+    data = read_wrdata(path, events=True)
+    time = column(data, "time", path)
+    windows = enable_windows(time, column(data, "v(en)", path), vdd, 1, path)
+    enable = windows[0][0]
+
+    done = crossings(time, column(data, "v(done)", path), vdd / 2)
+    if done.size != 1:
+        raise MeasureError(f"{path}: done rises {done.size} times, the search raises it once")
+    # the tank's ripple on vtune crosses each level a few times around its step
+    vtune = column(data, "v(vtune)", path)
+    low_from = crossings(time, vtune, (vtune_mid + vtune_low) / 2, rising=False)
+    high_from = crossings(time, vtune, (vtune_mid + vtune_high) / 2, rising=True)
+    if low_from.size:
+        high_from = high_from[high_from > low_from[0]]
+    if not low_from.size or not high_from.size or numpy.ptp(low_from) > 1e-9 or numpy.ptp(high_from) > 1e-9:
+        raise MeasureError(f"{path}: vtune does not step once to its low end and then once to its high end")
+    if not done[0] < low_from[0]:
+        raise MeasureError(f"{path}: done rose at {done[0] * 1e9:.1f} ns, after vtune left mid range "
+                           f"at {low_from[0] * 1e9:.1f} ns")
+
+    # the code must stay put once done has risen
+    chosen = band_code(time, data, path, vdd, done[0] + 1e-9)
+    if band_code(time, data, path, vdd, time[-1]) != chosen:
+        raise MeasureError(f"{path}: the band code changed after done")
+    miss = level_at(time, column(data, "v(miss)", path), time[-1], path, "miss") > vdd / 2
+
+    # the low end's cycles stop where vtune starts to rise, within 20 mV of its low end
+    near_low = (time < high_from[0]) & (vtune < vtune_low + 0.02)
+    if not near_low.any():
+        raise MeasureError(f"{path}: vtune never reaches its low end")
+    low_until = time[near_low][-1]
+
+    vdiff = column(data, "v(xdut.tp)", path) - column(data, "v(xdut.tn)", path)
+    f_low, drift_low = tuned_frequency(time, vdiff, low_from[0], low_until, path, "vtune at its low end")
+    f_high, drift_high = tuned_frequency(time, vdiff, high_from[0], time[-1], path, "vtune at its high end")
+    if not f_low < f_high:
+        raise MeasureError(f"{path}: the frequency at the high end of vtune ({f_high * 1e-9:.4f} GHz) is not "
+                           f"above that at the low end ({f_low * 1e-9:.4f} GHz)")
+    wanted = target / COUNT_WINDOW
+
+    emit("search_time_ns", (done[0] - enable) * 1e9)
+    emit("search_band", chosen)
+    emit("search_miss", int(miss))
+    emit("f_vtune_low_ghz", f_low * 1e-9)
+    emit("f_vtune_low_drift_ppm", drift_low * 1e6)
+    emit("f_vtune_high_ghz", f_high * 1e-9)
+    emit("f_vtune_high_drift_ppm", drift_high * 1e6)
+    emit("search_reach_mhz", min(wanted - f_low, f_high - wanted) * 1e-6)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="measure", description=__doc__)
-    parser.add_argument("bench", choices=("startup", "core_tank", "tune", "push", "clock"))
+    parser.add_argument("bench", choices=("startup", "core_tank", "tune", "push", "clock", "search"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--enable-ns", type=float, default=10.0)
     options = parser.parse_args(arguments)
@@ -574,6 +671,9 @@ def main(arguments=None):
             run_tune(folder, band_pair(environment("SIGNOFF_PAIR")), enable)
         elif options.bench == "push":
             run_push(folder, enable, float(environment("SIGNOFF_VDD_MIN")), float(environment("SIGNOFF_VDD_MAX")))
+        elif options.bench == "search":
+            run_search(folder, float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VTUNE_MIN")),
+                       float(environment("SIGNOFF_VTUNE_MID")), float(environment("SIGNOFF_VTUNE_MAX")))
         else:
             run_clock(folder, clock_points(os.environ.get("SIGNOFF_SEED", "")), float(environment("SIGNOFF_VDD")),
                       float(environment("SIGNOFF_IBIAS")))

@@ -30,6 +30,7 @@ MODULE = "oravo_vco"
 VARACTOR = "sg13_hv_svaricap"
 KIT_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 BANDS = range(8)
+BAND_PARAMETERS = ("gm", "imax", "gloss", "vcm0", "gcm", "kcm")
 
 # coil fit
 COIL_START, COIL_STOP, COIL_POINTS = 1.0e9, 4.0e9, 31
@@ -397,15 +398,22 @@ class Parameters:
         self.values[name] = float(value)
         self.sources[name] = source
 
-    def card(self, band, capacitance=""):
-        """The .model card of one band code; capacitance "ss_" takes the small-signal band capacitance."""
+    def card(self, name, bands, capacitance=""):
+        """The .model card NAME with the values of the given band codes.
+
+        Codes left out keep the model's defaults, so a run must hold its band pins
+        on a code given here. capacitance "ss_" takes the small-signal band capacitance."""
+        keys = [f"cband_{capacitance}"] + [f"{key}_" for key in BAND_PARAMETERS]
+        missing = [band for band in bands if any(f"{key}b{band}" not in self.values for key in keys)]
+        if missing:
+            raise ModelError(f"no parameters for band {', '.join(map(str, missing))}")
         names = ["lcoil", "rcoil", "cfb", "c1", "c2", "cvmin", "cvmax", "vvar0", "vvarslope", "vdd0"]
-        settings = {name: self.values[name] for name in names}
-        for name in ("gm", "imax", "gloss", "vcm0", "gcm", "kcm"):
-            settings[name] = self.values[f"{name}_b{band}"]
-        settings[f"cband{band}"] = self.values[f"cband_{capacitance}b{band}"]
-        text = " ".join(f"{name}={value:.8g}" for name, value in settings.items())
-        return f".model vco_b{band} {MODULE} band={band} {text}"
+        lines = [f".model {name} {MODULE}", "+ " + " ".join(f"{key}={self.values[key]:.8g}" for key in names)]
+        for band in bands:
+            settings = {f"{key}_b{band}": self.values[f"{key}_b{band}"] for key in BAND_PARAMETERS}
+            settings[f"cband_b{band}"] = self.values[f"cband_{capacitance}b{band}"]
+            lines.append("+ " + " ".join(f"{key}={value:.8g}" for key, value in settings.items()))
+        return "\n".join(lines)
 
     def lines(self):
         return [f"{name} = {value:.6g}  from {self.sources[name]}" for name, value in self.values.items()]
@@ -699,14 +707,19 @@ def extract_blocks(folder, header, netlist, bands, settings, vdd, vtune):
 
 # Model runs
 
+def band_pins(band, high="vdd", low="0"):
+    """Nodes for the model's band0, band1 and band2 pins at one band code."""
+    return " ".join(high if (band >> bit) & 1 else low for bit in range(3))
+
+
 def model_run(folder, parameters, band, vtune, vdd, name=None, capacitance=""):
     """Frequency and amplitude of the model at one band code, vtune and supply."""
     folder = Path(folder)
     osdi = check_osdi(folder)
     name = name or f"model_b{band}"
     text = f"""oravo model run: band {band}, vtune {vtune} V, vdd {vdd} V, kick into tp
-{parameters.card(band, capacitance)}
-nvco tp tn vtune vdd vco_b{band}
+{parameters.card(f"vco_b{band}", [band], capacitance)}
+nvco tp tn vtune {band_pins(band)} vdd vco_b{band}
 vsup vdd 0 {vdd}
 vvt tune 0 {vtune}
 rvt tune vtune 1k

@@ -725,9 +725,188 @@ current in the table above (0.32 mA more than the oscillator's
 3.21 mA at tt in the CI run of commit db6e8ff, before the dividers). While en is low the dividers' clocks
 stop low and both dividers draw leakage only: the disabled current is
 63.9 uA at tt, as in the release before. The div4 pair inside the
-IP carries outp divided by four for the band search of the next release.
+IP carries outp divided by four for the band search (next section).
 Its duty cycle is the widest of the four outputs in the divider bench
 (div4p at slow), because div2p comes one inverter after div2n.
+
+Band search
+-----------
+
+The band search picks the band code before the PLL's loop closes. It is a
+small synchronous block (``rtl/oravo_search.sv`` with ``phase_counter.sv``
+and ``sync2.sv``), built into sg13g2 standard cells by the PDK's stock
+OpenROAD flow, and it sits between the band pins and the analog top level.
+With auto low it passes band0 to band2 to the core and bias through a
+multiplexer that needs no clock, which is how every other bench on this page
+runs. With auto high it counts the clock against the 50 MHz reference and
+drives the code itself.
+
+A search starts when en rises with auto high, or when auto rises while en is
+high. en clears the whole block at once and its release is taken on ref
+through two flops, so the first steps below count from the second ref edge
+after en.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - ref cycles
+     - What happens
+   * - wait
+     - 8
+     - the oscillator starts (at most 71 ns) and the dividers' reset releases
+       (at most 120 ns at every corner and crossing)
+   * - trial, for bits 2, 1 and 0
+     - 11 each
+     - the trial code is set, 2 cycles for the tank, 8 cycles of counting,
+       1 cycle to read; the bit is kept if the count is at least the target
+   * - fourth count
+     - 11
+     - only when nothing reached the target: code 0 has no count yet
+   * - end
+     - 1
+     - the nearer of code b and b + 1 is taken (a tie keeps b), done rises
+
+The count is the number of div2 rising edges in the 8-cycle window, so it is
+the clock frequency times 80 ns (192 at 2.4 GHz, 12.5 MHz a count). Two
+counters make it, one on each div4 phase, and each opens and closes its
+window through its own two-flop synchroniser. The ref domain adds them one
+cycle after the window has closed, when neither moves any more, so the sum
+is within one count of the truth and can be odd. With a single synchroniser
+the sum would always be even, 25 MHz a step, which band 7 at slow cannot
+afford. A search that ends on code b has seen f(b) at or above the target
+and f(b + 1) below it, and ends on whichever count is nearer. It takes 44
+ref cycles with three counts and 55 with four, which happens whenever it
+ends on band 0 (for example 2.6 GHz at every corner). vtune must be held
+still during the search, as the PLL does with its loop open. Our benches
+hold it at 0.6 V.
+
+miss rises with done when the target lies outside 176 to 208 (2.2 to
+2.6 GHz, the range the bands cover at every corner), or when the final count
+is more than 8 counts (100 MHz) from the target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Notes
+   * - ref
+     - input
+     - 50 MHz CMOS reference, present whenever auto is high
+   * - auto
+     - input
+     - high selects the search, low passes band0 to band2
+   * - target[7:0]
+     - input
+     - expected count, 4N for a PLL ratio of N (192 for 2.4 GHz), held
+       still during a search
+   * - done
+     - output
+     - the search has ended; low while en or auto is low
+   * - miss
+     - output
+     - rises with done when the target is out of range or not reached
+
+What the block does when something goes wrong:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Behaviour
+   * - ref absent
+     - nothing advances. The code stays at its reset value, 4, and done
+       stays low, so a PLL controller must time out on done.
+   * - auto falls during a search
+     - the search is dropped at once. band0 to band2 drive the code through
+       the multiplexer, done and miss go low, and the next rise of auto
+       starts a new search.
+   * - en falls during a search
+     - everything is cleared at once (done and miss low, code 4 with auto
+       high), and the next rise of en starts again.
+   * - oscillator dead
+     - every count is 0, so the search takes four counts, ends on band 0
+       after 55 cycles and raises done with miss.
+
+The logic bench runs the RTL in Icarus (``benches/logic_tb.sv``). With every
+input known and en low, no output is unknown or floating, before en rises
+or after (reset_unknown 0). The self-check runs a whole search for each
+target from 164 to 220 (2.05 to 2.75 GHz in 12.5 MHz steps) against the
+band ranges of the tuning table above at tt, slow and fast_50c, with the
+middle of each range standing in for the band's frequency at vtune 0.6 V,
+three phases of div4 against ref and div4n's rise at 45, 50 and 55 % of the
+div4 period, 1,539 searches in all. For each target it takes every code
+and miss that the search could give with each count at the floor or the
+ceiling of the true value, and counts a failure when the block ends
+elsewhere (logic_failures 0). The four error cases above all behave as
+described (case_failures 0), and the longest search takes 55 ref cycles
+(search_cycles_max, limit 60), at target 208. Note that with div4n skewed
+against the exact complement, the two counters can round the same way, so
+for those runs the check allows each counter its own floor or ceiling.
+
+The search bench runs the whole IP (extracted core, bias, buffers,
+dividers and their reset as schematics) with the RTL in ngspice's d_cosim
+through bridges with 10 to 30 ps edges, target 192, vtune at 0.6 V through
+1 kohm and 10 pF, and the code driven onto band0 to band2 through 1 kohm.
+After done it steps vtune to 0.2 V and then 1.0 V and reads the settled
+frequency at each. It runs with an 8 ps time step, where the other
+whole-IP benches take 4 ps, to keep the 1.1 us run to about six CPU
+minutes. Source E.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - en to done (ns)
+     - band
+     - range (GHz)
+     - search_reach (MHz)
+   * - tt
+     - 875.1
+     - 2
+     - 2.377 to 2.514
+     - 23.2
+   * - slow
+     - 875.1
+     - 2
+     - 2.340 to 2.467
+     - 60.1
+   * - fast_50c
+     - 875.1
+     - 3
+     - 2.353 to 2.495
+     - 47.0
+
+done comes on the 44th ref edge after en at every corner, because the
+search runs on ref alone. At tt the count of band 3 (about 2.372 GHz at
+0.6 V, 190 counts) and that of band 2 (about 195 counts) lie almost equally
+far from 192, so the choice between them turns on one count. The same deck
+with a 4 ps step, run on the work tree before the step was raised, ended on
+band 3 (reach 44.0 MHz). Either band holds
+2.4 GHz with more than 20 MHz to spare. The ranges agree with the tune
+bench's to within 1 MHz.
+
+The searchmodel bench runs the same RTL in d_cosim against the Verilog-A
+model at the corner, with every band's parameters from block runs at that
+corner as the model bench takes them, and ideal digital dividers on the
+model's tank. All 17 targets from 2.2 to 2.6 GHz in 25 MHz steps (176 to
+208) run in one transient, with auto taken low between searches. For each
+target it runs the model in the chosen band at vtune 0.2 and 1.0 V and
+checks that the target lies between the two. Every search raised done
+without miss, and every target lay inside its chosen band's range at tt,
+slow and fast_50c (search_misses 0). Four counts were needed 4, 5 and 2
+times, for the targets that end on band 0. Source M.
+
+The stock flow places and routes the block in 763 cells (64 flip-flops,
+10,197 um2 of cells at 37 % utilisation) with no routing or antenna
+violation. Each div4 phase is timed as its own 1.43 ns clock (a 2.8 GHz
+tank) and ref at 20 ns, asynchronous to each other, with a 5 % derate. The
+worst setup slack at the slow library (1.08 V, 125 C) is 0.165 ns, on the
+counters, and the worst hold slack at the fast library (1.32 V, -40 C) is
+0.122 ns. The counters are split into two 4-bit halves whose carry starts
+at a flop, because a plain 8-bit counter missed setup by 46 ps
+(doc/failures.rst).
 
 Phase noise
 -----------

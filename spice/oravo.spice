@@ -1,4 +1,5 @@
-* Oravo top level: core, bias, coil, two output buffers and the first divider stage
+* Oravo analog top level: core, bias, coil, two output buffers and both divider stages.
+* The band search's logic drives band0 to band2 and counts on div4p and div4n.
 
 * oravo_osc is the oscillator and its buffers alone, the same six instances as
 * in oravo below. The benches that read only the tank (startup, tune, push,
@@ -17,7 +18,7 @@ xbufp tp outp en vdd vss buffer
 xbufn tn outn en vdd vss buffer
 .ends oravo_osc
 
-.subckt oravo vdd vss ibias en band0 band1 band2 vtune outp outn div2p div2n
+.subckt oravo vdd vss ibias en band0 band1 band2 vtune outp outn div2p div2n div4p div4n
 xcore tp tn vtune band0 band1 band2 ptail vbp vdd vss core
 xbias ibias en band0 band1 band2 ptail vbp vdd vss bias
 xwires tp tn tpc tnc outp outn vss wires

@@ -247,26 +247,67 @@ def test_stale_or_missing_model_fails(tmp_path, monkeypatch):
         vcomodel.check_osdi(tmp_path)
 
 
-# The compiled model as a known tank
+# Model cards and band pins
 
-def test_compiled_model_oscillates_at_the_lc_frequency(tmp_path):
+def known_parameters(bands):
+    """A flat varactor of 0.5 pF a side, so the tank is linear apart from the pairs."""
+    parameters = Parameters()
+    pi = {"lcoil": 2e-9, "rcoil": 1e-3, "cfb": 20e-15, "c1": 70e-15, "c2": 90e-15}
+    fixed = {"cvmin": 0.5e-12, "cvmax": 0.5e-12, "vvar0": 0.0, "vvarslope": 0.2, "vdd0": 1.2}
+    for name, value in {**pi, **fixed}.items():
+        parameters.set(name, value, "test")
+    for band, cband in bands.items():
+        for name, value in {"kcm": 0.1, "gm": 10e-3, "imax": 1e-3, "gloss": 2e-3, "vcm0": 0.55, "gcm": 30e-3,
+                            "cband": cband}.items():
+            parameters.set(f"{name}_b{band}", value, "test")
+    return parameters
+
+
+def lc_frequency(cband):
+    total = cband + 0.5e-12 / 2 + 20e-15 + 70e-15 * 90e-15 / 160e-15
+    return 1 / (2 * math.pi * math.sqrt(2e-9 * total))
+
+
+def test_band_pins_follow_the_code():
+    assert vcomodel.band_pins(0) == "0 0 0"
+    assert vcomodel.band_pins(6) == "0 vdd vdd"
+    assert vcomodel.band_pins(5, "h", "l") == "h l h"
+
+
+def test_card_holds_the_given_bands_and_refuses_a_missing_one():
+    parameters = known_parameters({2: 1.2e-12, 5: 1.5e-12})
+    card = parameters.card("vco", [2, 5])
+    assert card.startswith(".model vco oravo_vco\n")
+    assert "cband_b2=1.2e-12" in card and "gm_b5=0.01" in card
+    assert "_b3=" not in card
+    with pytest.raises(ModelError, match="band 3"):
+        parameters.card("vco", [2, 3])
+    with pytest.raises(ModelError, match="band 2"):
+        parameters.card("vco", [2], "ss_")
+
+
+def compile_model(tmp_path):
     openvaf = tool("openvaf")
-    ngspice = tool("ngspice")
     osdi = tmp_path / "oravo_vco.osdi"
     subprocess.run([openvaf, "--target_cpu", "generic", "-o", str(osdi), str(vcomodel.VA_SOURCE)],
                    check=True, capture_output=True)
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
-    # a flat varactor of 0.5 pF a side, so the tank is linear apart from the pairs
-    parameters = Parameters()
-    pi = {"lcoil": 2e-9, "rcoil": 1e-3, "cfb": 20e-15, "c1": 70e-15, "c2": 90e-15}
-    fixed = {"cvmin": 0.5e-12, "cvmax": 0.5e-12, "vvar0": 0.0, "vvarslope": 0.2, "vdd0": 1.2, "kcm_b2": 0.1,
-             "gm_b2": 10e-3, "imax_b2": 1e-3, "gloss_b2": 2e-3, "vcm0_b2": 0.55, "gcm_b2": 30e-3,
-             "cband_b2": 1.2e-12}
-    for name, value in {**pi, **fixed}.items():
-        parameters.set(name, value, "test")
-    text = f"""known tank
-{parameters.card(2)}
-nvco tp tn vtune vdd vco_b2
+
+def run_known(tmp_path, text):
+    (tmp_path / "known.sp").write_text(text)
+    subprocess.run([tool("ngspice"), "-b", "known.sp"], cwd=tmp_path, check=True, capture_output=True)
+    return vcomodel.measure.read_wrdata(tmp_path / "known.dat")
+
+
+# The compiled model as a known tank
+
+def test_compiled_model_oscillates_at_the_lc_frequency(tmp_path):
+    compile_model(tmp_path)
+    parameters = known_parameters({2: 1.2e-12})
+    data = run_known(tmp_path, f"""known tank
+{parameters.card("vco_b2", [2])}
+nvco tp tn vtune {vcomodel.band_pins(2)} vdd vco_b2
 vsup vdd 0 1.3
 vvt vtune 0 0.6
 ikick 0 tp pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
@@ -277,17 +318,11 @@ tran 2p 120n 0 2p
 wrdata known.dat v(tp) v(tn)
 .endc
 .end
-"""
-    (tmp_path / "known.sp").write_text(text)
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-    subprocess.run([ngspice, "-b", "known.sp"], cwd=tmp_path, check=True, capture_output=True)
+""")
     figures = vcomodel.tank_figures(tmp_path / "known.dat", "v(tp)", "v(tn)")
-
-    total = 1.2e-12 + 0.5e-12 / 2 + 20e-15 + 70e-15 * 90e-15 / 160e-15
-    assert figures["f_ghz"] * 1e9 == pytest.approx(1 / (2 * math.pi * math.sqrt(2e-9 * total)), rel=5e-3)
+    assert figures["f_ghz"] * 1e9 == pytest.approx(lc_frequency(1.2e-12), rel=5e-3)
 
     # common mode at vcm0 + kcm (vdd - vdd0)
-    data = vcomodel.measure.read_wrdata(tmp_path / "known.dat")
     settled = data["time"] > 100e-9
     common = (data["v(tp)"][settled] + data["v(tn)"][settled]) / 2
     assert numpy.mean(common) == pytest.approx(0.56, abs=2e-3)
@@ -296,3 +331,28 @@ wrdata known.dat v(tp) v(tn)
     amplitude = numpy.linspace(0.1, 2.0, 2000)
     expected = amplitude[numpy.argmin(numpy.abs(vcomodel.tanh_conductance(10e-3, 1e-3, amplitude) - 2e-3))]
     assert figures["amp_vpk"] == pytest.approx(expected, rel=0.03)
+
+
+def test_compiled_model_changes_band_with_its_pins(tmp_path):
+    # band1 rises at 100 ns, taking the code from 5 to 7
+    compile_model(tmp_path)
+    parameters = known_parameters({5: 1.0e-12, 7: 1.6e-12})
+    data = run_known(tmp_path, f"""known tank, band code from its pins
+{parameters.card("vco", [5, 7])}
+nvco tp tn vtune vdd b1 vdd vdd vco
+vsup vdd 0 1.2
+vb1 b1 0 pwl(0 0 100n 0 100.03n 1.2)
+vvt vtune 0 0.6
+ikick 0 tp pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p 200n 0 2p
+wrdata known.dat v(tp) v(tn)
+.endc
+.end
+""")
+    time, vdiff = data["time"], data["v(tp)"] - data["v(tn)"]
+    before = time < 100e-9
+    assert vcomodel.measure.mean_frequency(time[before], vdiff[before]) == pytest.approx(lc_frequency(1.0e-12), rel=5e-3)
+    assert vcomodel.measure.mean_frequency(time, vdiff) == pytest.approx(lc_frequency(1.6e-12), rel=5e-3)

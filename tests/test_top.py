@@ -22,6 +22,6 @@ def body(name):
 def test_oscillator_is_the_ip_without_dividers():
     osc_ports, osc = body("oravo_osc")
     ip_ports, ip = body("oravo")
-    assert ip_ports == osc_ports + ["div2p", "div2n"]
+    assert ip_ports == osc_ports + ["div2p", "div2n", "div4p", "div4n"]
     assert ip[:len(osc)] == osc
     assert [line.split()[-1] for line in ip[len(osc):]] == ["divwires", "divreset", "div2", "div2"]
