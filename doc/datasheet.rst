@@ -6,7 +6,9 @@ delivered as hard IP for the clock PLL of a processor. It runs from the same
 1.2 V rail as the logic around it, so it is built to hold its frequency when
 that rail moves. The output is a differential CMOS clock for a phase detector
 placed next to it, and the first stage of the PLL's feedback divider sits
-beside the oscillator and gives that clock divided by two on its own pins.
+beside the oscillator and gives that clock divided by two on its own pins. A
+band search picks the band code against a 50 MHz reference before the PLL's
+loop closes.
 
 Design
 ------
@@ -69,7 +71,7 @@ state toggles on every rising edge of outp. The whole IP uses it twice: the
 first instance takes outp and outn and drives the div2p and div2n pins, and
 the second takes div2p and div2n and drives an internal div4 pair, loaded by
 an estimated standard-cell clock pin and its wire (5 fF a side), which the
-band search of the next release will count.
+band search counts.
 
 The dividers' reset, divreset, is made from en: two inverters charge a
 0.42 pF cap_cmim through an rppd of about 258 kohm, and an NMOS on the
@@ -117,7 +119,8 @@ Ports
    * - band0, band1, band2
      - input
      - CMOS
-     - binary band code, 0 is the highest band and 7 the lowest
+     - binary band code, 0 is the highest band and 7 the lowest, used
+       while auto is low
    * - vtune
      - input
      - 0.2 to 1.0 V
@@ -133,6 +136,27 @@ Ports
      - outp divided by two and its complement, 10 fF per side; both low
        while en is low and until the dividers' reset releases, 40 to 120 ns
        after en rises
+   * - ref
+     - input
+     - CMOS, 50 MHz
+     - band search reference, present whenever auto is high
+   * - auto
+     - input
+     - CMOS
+     - high selects the band search, low passes band0 to band2 to the core
+   * - target[7:0]
+     - input
+     - CMOS
+     - expected count, 4N for a PLL ratio of N (192 for 2.4 GHz), held
+       still during a search
+   * - done
+     - output
+     - CMOS
+     - the search has ended, low while en or auto is low
+   * - miss
+     - output
+     - CMOS
+     - rises with done when the target is out of range or not reached
 
 Operating conditions
 --------------------
@@ -164,7 +188,8 @@ Every figure on this page is marked with its source:
   parasitics (``layout/extract.py``, from the drawn GDS), with the bias block,
   both buffers, the dividers and their reset as schematics, the coil model
   and the wire loads outside the core. These are transistor-level ngspice
-  runs. The clock bench runs the whole IP. The benches that read only the
+  runs. The clock and search benches run the whole IP, the search bench
+  with the band search's RTL in ngspice's d_cosim. The benches that read only the
   tank (startup, tune, push, core_tank and the transistor runs of the model
   and phase-noise benches) run the oscillator and its buffers without the
   dividers (``oravo_osc`` in ``spice/oravo.spice``), with the first
@@ -176,8 +201,10 @@ Every figure on this page is marked with its source:
   block runs at the same corner.
 
 Unless stated otherwise, every figure comes from the ``signoff run`` of
-each configuration that ``.ci/run`` made on a clean clone of commit dfa6224,
-whose run tree records that commit (README, Results). The buffer's loop and
+each configuration that ``.ci/run`` made on a clean clone of commit b491e0a,
+whose run tree records that commit (README, Results). Every figure of the
+benches that were there before the band search is the same as in the CI
+run of dfa6224. The buffer's loop and
 the divider bench are marked S because those benches run schematics alone.
 The plots are drawn by ``make plots`` from the CI run tree of commit
 dfa6224, with the model's tuning curves run on that commit.
@@ -776,8 +803,9 @@ is within one count of the truth and can be odd. With a single synchroniser
 the sum would always be even, 25 MHz a step, which band 7 at slow cannot
 afford. A search that ends on code b has seen f(b) at or above the target
 and f(b + 1) below it, and ends on whichever count is nearer. It takes 44
-ref cycles with three counts and 55 with four, which happens whenever it
-ends on band 0 (for example 2.6 GHz at every corner). vtune must be held
+ref cycles with three counts and 55 with four, which happens whenever no
+trial code reaches the target (for example 2.6 GHz at every corner), and it
+then ends on band 0 or 1. vtune must be held
 still during the search, as the PLL does with its loop open. Our benches
 hold it at 0.6 V.
 
@@ -785,28 +813,7 @@ miss rises with done when the target lies outside 176 to 208 (2.2 to
 2.6 GHz, the range the bands cover at every corner), or when the final count
 is more than 8 counts (100 MHz) from the target.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Notes
-   * - ref
-     - input
-     - 50 MHz CMOS reference, present whenever auto is high
-   * - auto
-     - input
-     - high selects the search, low passes band0 to band2
-   * - target[7:0]
-     - input
-     - expected count, 4N for a PLL ratio of N (192 for 2.4 GHz), held
-       still during a search
-   * - done
-     - output
-     - the search has ended; low while en or auto is low
-   * - miss
-     - output
-     - rises with done when the target is out of range or not reached
+Its ports are in the table of ports above.
 
 What the block does when something goes wrong:
 
@@ -819,9 +826,9 @@ What the block does when something goes wrong:
      - nothing advances. The code stays at its reset value, 4, and done
        stays low, so a PLL controller must time out on done.
    * - auto falls during a search
-     - the search is dropped at once. band0 to band2 drive the code through
-       the multiplexer, done and miss go low, and the next rise of auto
-       starts a new search.
+     - band0 to band2 drive the code at once through the multiplexer. The
+       search stops and done and miss go low two ref edges later, through
+       auto's synchroniser, and the next rise of auto starts a new search.
    * - en falls during a search
      - everything is cleared at once (done and miss low, code 4 with auto
        high), and the next rise of en starts again.
@@ -896,7 +903,8 @@ target it runs the model in the chosen band at vtune 0.2 and 1.0 V and
 checks that the target lies between the two. Every search raised done
 without miss, and every target lay inside its chosen band's range at tt,
 slow and fast_50c (search_misses 0). Four counts were needed 4, 5 and 2
-times, for the targets that end on band 0. Source M.
+times, for the targets that no trial code reached, each of which ended on
+band 0 or band 1. Source M.
 
 The stock flow places and routes the block in 763 cells (64 flip-flops,
 10,197 um2 of cells at 37 % utilisation) with no routing or antenna
@@ -969,12 +977,18 @@ margin to the -105 dBc/Hz limit is 12.3 dB at its smallest (12.2 dB in the
 Behavioural model
 -----------------
 
-``model/oravo_vco.va`` is a Verilog-A module (pins tp, tn, vtune and vdd),
-compiled by OpenVAF in the build (``make model``). It holds:
+``model/oravo_vco.va`` is a Verilog-A module (pins tp, tn, vtune, band0,
+band1, band2 and vdd), compiled by OpenVAF in the build (``make model``). It
+holds:
 
 * the coil's five-element pi, fitted by the coil package to a two-port run
   of the coil with the straps outside the core,
-* a fixed differential capacitance for each band code,
+* a fixed differential capacitance for each band code, with the pairs',
+  loss and common-mode parameters of that code. Each band pin is read as a
+  smooth level, (1 + tanh((v - vdd/2)/25 mV))/2, and the eight codes'
+  values are blended by those levels, so a pin held at vss or vdd picks
+  one code exactly and a code can change during a run (the searchmodel
+  bench),
 * the varactor array as a charge on each side, whose capacitance follows
   cvmin + (cvmax - cvmin) (1 + tanh((v - vvar0)/vvarslope)) / 2 over the
   gate-to-well voltage v,
@@ -1065,7 +1079,7 @@ prints. In this release they are:
   fast_50c and the 110 C estimate in its place;
 * the core's added capacitance, 131 fF against a layout budget of 100 fF a
   node, after three layout attempts;
-* the automatic band search, its planted logic fault and its rows, which
-  come in the next release;
+* the CPU time of the whole check, over the plan's 220 minutes since the
+  band search's benches were added (doc/failures.rst);
 * the drawn bias, buffer, div2 and divreset, which are schematics in this
   release.

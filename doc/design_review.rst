@@ -12,9 +12,9 @@ answered in the datasheet, and L10 came from reading the tune and startup
 benches' figures side by side on the extracted core. S1 to S4 came from a
 reading of the plan's band search and first divider section, and P1 to P7
 from a reading of its section on drawing the bias, buffers and divider. The
-first divider and its reset are built in this release. The band search
-and the drawn leaves are not built yet, so the rows that wait for them say
-so and stay in signoff/pending. Figures quoted here are from the schematic, at the
+first divider, its reset and the band search are built. The drawn leaves
+are not built yet, so the rows that wait for them say so and stay in
+signoff/pending. Figures quoted here are from the schematic, at the
 corner named, in the run named in the README's results table unless stated.
 
 .. list-table::
@@ -271,9 +271,14 @@ corner named, in the run named in the README's results table unless stated.
      - serious
      - A synchroniser for each counted edge, each timed as its own 1.43 ns
        clock, and the two counts added in the ref domain after both stop.
-     - Comes with the band search, which is not built yet (signoff/pending):
-       the logic bench with odd counts, search_reach at every corner and
-       setup slack at slow.
+     - rtl/phase_counter.sv: one counter on each div4 phase, each with its
+       own sync2 on the window. The logic bench (row logic_failures) checks
+       every target from 164 to 220 against the set of codes that each
+       count's floor or ceiling can give, so an even-only count that ends
+       elsewhere fails it, with three phases of div4 and div4n skewed to 45,
+       50 and 55 %. search_reach (search bench, whole IP) at tt, slow and
+       fast_50c; setup slack at the slow library with each phase as its own
+       1.43 ns clock (flow bench, row flow_setup_slack).
    * - S2
      - A search that ends on band 0 needs four counts, about 1.24 us with a
        read-out of two ref cycles, against 1.2 us. The transistor bench's
@@ -281,15 +286,20 @@ corner named, in the run named in the README's results table unless stated.
      - medium
      - The count is read one ref cycle after the window closes, so a step is
        11 ref cycles and the worst case 1,100 ns.
-     - Comes with the band search (signoff/pending): search_cycles_max in
-       the logic bench, with target 208, and search_time at every corner.
+     - search_cycles_max in the logic bench over every target, 55 ref
+       cycles for target 208 (four counts) and 44 with three; the logic
+       fault (early_count_read.patch) reads the count on the edge that closes
+       the window and is caught by logic_failures. search_time (search
+       bench, target 192) at tt, slow and fast_50c.
    * - S3
      - miss let unreachable targets through, for example 213 at slow, which
        ends on band 0 within 8 counts though band 0 reaches only 2.651 GHz.
      - medium
      - miss also rises for a target outside 176 to 208.
-     - Comes with the band search (signoff/pending): the logic bench expects
-       miss exactly outside that range.
+     - The logic bench expects miss exactly outside 176 to 208 for targets
+       from 164 to 220 at tt, slow and fast_50c (row logic_failures), and
+       the searchmodel bench finds every target from 176 to 208 inside its
+       chosen band on the model (row search_misses).
    * - S4
      - For up to 17.9 ns after en at slow both buffer outputs are high
        together, which opens both latches of a master-slave divider, and the

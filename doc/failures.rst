@@ -333,3 +333,43 @@ integration by about 0.2 %, which is a fifth of the model_frequency limit
 (1 %). The model bench in CI passed its settling checks at its three points
 and was not changed. Cause not found yet; the next step is to rerun the
 model bench and the curves with a 1 ps step and compare.
+
+Band search counter too slow for div4
+-------------------------------------
+
+The first cut of ``rtl/phase_counter.sv`` was a plain 8-bit counter on each
+div4 phase. The stock flow placed and routed it, but at the slow library
+(1.08 V, 125 C) with the 5 % derate its worst setup slack was -0.046 ns, from
+count[1] to count[7]: clock to output, four gates of carry and the setup
+time do not fit in the 1.43 ns of a 2.8 GHz tank divided by four. The counter
+is now two 4-bit halves. A flag registered one cycle early, equal to
+(low == 15) at every edge, carries into the upper half, so that carry starts
+at a flop. A random Icarus run of 200,000 cycles against the plain counter
+found no difference, and the flow bench gives +0.165 ns of setup slack at
+slow and +0.122 ns of hold slack at fast.
+
+Whole check over its CPU budget (open)
+--------------------------------------
+
+The band search adds four benches, and the check no longer fits the plan's
+220 CPU minutes, which the release before already used (219). In single runs
+at tt, slow and fast_50c the searchmodel bench took 26.6 CPU minutes, of which
+the block runs that give the model its parameters for all eight bands take 7
+of the 9 minutes at each corner, the search bench 17.5, the flow 5.3 and the
+logic bench under 1. The search bench runs about 1.1 us of the whole IP with
+the dividers at each corner. Three ways of making room were tried:
+
+* The search bench at an 8 ps time step in place of 4 ps. It halves its CPU
+  time and reads the tank 0.08 % (1.9 MHz) low at tt in a 300 ns run, and
+  its band ranges agree with the tune bench's to within 1 MHz, so it was
+  kept.
+* The tune bench at 8 ps. Its band ends at tt came out 0.3 to 0.4 % low
+  (cover_high 2.677 against 2.688 GHz), so it was not kept. The d_cosim
+  events in the search bench force short steps often enough that its error
+  stays small, which a free-running tank does not have.
+* ``.options klu`` in the bench sources. The startup bench at tt took the
+  same CPU time and gave the same figures, so it was not kept.
+
+The CI run of commit b491e0a took 261 CPU minutes in all. The overrun is
+listed in signoff/pending (cpu_budget), and the README gives each bench's
+share.
