@@ -53,7 +53,7 @@ build/model/oravo_vco.osdi: model/oravo_vco.va
 	@mkdir -p build/model
 	openvaf --target_cpu generic -o $@ $<
 
-# band search testbench for Icarus, which benches/logic.py also builds in its run folder
+# band search testbench for Icarus, run by benches/logic.py
 logic: build/logic/logic_tb.vvp
 
 build/logic/logic_tb.vvp: $(wildcard rtl/*.sv) benches/logic_tb.sv

@@ -9,7 +9,12 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TESTBENCH = os.path.join(ROOT, "benches", "logic_tb.sv")
+COSIM = os.path.join(ROOT, "benches", "search_cosim.sv")
 RTL_DIR = os.path.join(ROOT, "rtl")
+
+# images that make logic and make cosim build
+IMAGE = os.path.join(ROOT, "build", "logic", "logic_tb.vvp")
+COSIM_IMAGE = os.path.join(ROOT, "build", "logic", "search_cosim.vvp")
 
 FIGURES = ("reset_unknown", "logic_failures", "search_cycles_max", "four_count_cycles", "case_failures")
 CASES = ("ref_absent", "auto_falls", "en_falls", "dead_oscillator")
@@ -68,24 +73,30 @@ def parse(text):
     return figures, cases, mismatches
 
 
-def run(folder):
-    tools = {name: shutil.which(name) for name in ("iverilog", "vvp")}
-    for name, path in tools.items():
-        if path is None:
-            raise BenchError(f"{name} not found")
-
+def rtl_sources():
     sources = sorted(os.path.join(RTL_DIR, name) for name in os.listdir(RTL_DIR) if name.endswith(".sv"))
     if not sources:
         raise BenchError(f"no RTL in {RTL_DIR}")
+    return sources
 
-    # compiled here every time, so a patched copy never runs a stale image
-    image = os.path.join(folder, "logic_tb.vvp")
-    build = subprocess.run([tools["iverilog"], "-g2012", "-o", image, *sources, TESTBENCH],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise BenchError(f"iverilog failed:\n{build.stdout}{build.stderr}")
 
-    result = subprocess.run([tools["vvp"], "-n", image], capture_output=True, text=True, cwd=folder)
+def built_image(image, sources, target):
+    """The image that make built, refused when it is missing or older than a source."""
+    if not os.path.isfile(image):
+        raise BenchError(f"{image} is missing: run make {target}")
+    stale = [source for source in sources if os.path.getmtime(source) > os.path.getmtime(image)]
+    if stale:
+        raise BenchError(f"{image} is older than {', '.join(stale)}: run make {target}")
+    return image
+
+
+def run(folder):
+    vvp = shutil.which("vvp")
+    if vvp is None:
+        raise BenchError("vvp not found")
+    image = built_image(IMAGE, rtl_sources() + [TESTBENCH], "logic")
+
+    result = subprocess.run([vvp, "-n", image], capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, "logic.log"), "w") as log:
         log.write(result.stdout)
         log.write(result.stderr)

@@ -59,6 +59,9 @@ rcode2 drive2 code2 1k
 * An 8 ps step, where the other whole-IP benches take 4 ps, keeps this 1.1 us
 * run to about six CPU minutes. In a 300 ns run at tt it read the tank 0.08 %
 * (1.9 MHz) low against 4 ps, which counts and search_reach can carry.
+* The deck keeps its own sources, without benches/sources.spice, and so runs
+* with ngspice's default trapezoidal method and tolerances: with the sources'
+* gear and reltol=1e-4 the run at tt took over twice as long.
 .tran 4p {stop} 0 8p
 .control
 set wr_singlescale

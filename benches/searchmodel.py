@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The Verilog-A model at the corner searching its band with the band search RTL in d_cosim."""
 
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -11,14 +10,12 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import logic  # noqa: E402
 import measure  # noqa: E402
 import vcomodel  # noqa: E402
 from model import emit, environment  # noqa: E402
 from vcomodel import ModelError  # noqa: E402
 
-RTL = [vcomodel.ROOT / "benches" / "search_cosim.sv"] + [vcomodel.ROOT / "rtl" / name for name in
-                                                          ("oravo_search.sv", "phase_counter.sv", "sync2.sv")]
-VVP = "search_cosim.vvp"
 
 # A count is the div2 rising edges in 8 ref cycles, so 80 ns of the tank's frequency.
 TARGETS = range(176, 209, 2)
@@ -111,7 +108,7 @@ def measures(plan):
     return lines
 
 
-def deck(parameters, supply, vtune, plan, method=SEARCH_METHOD, step=SEARCH_STEP):
+def deck(parameters, supply, vtune, plan, image, method=SEARCH_METHOD, step=SEARCH_STEP):
     stop = stop_time(plan)
     control = "\n".join(measures(plan))
     idle_pins = " ".join("vdd" if (CODE_WHILE_IDLE >> bit) & 1 else "0" for bit in (2, 1, 0))
@@ -142,7 +139,7 @@ aadc [en auto refc {idle_pins} t7 t6 t5 t4 t3 t2 t1 t0] [den dauto dref db2 db1 
 
 * band search, its code driving the model's band pins
 adut [den dauto dref db2 db1 db0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 div4p div4n] [dc2 dc1 dc0 ddone dmiss] search
-.model search d_cosim simulation="ivlng" sim_args=["{VVP}"] delay=10p
+.model search d_cosim simulation="ivlng" sim_args=["{image}"] delay=10p
 adac [dc2 dc1 dc0 ddone dmiss] [c2 c1 c0 done miss] dac
 .model dac dac_bridge out_low=0 out_high={supply} t_rise=30p t_fall=30p
 
@@ -158,16 +155,11 @@ wrdata search.dat v(tank)
 """
 
 
-def compile_search(folder):
-    if shutil.which("iverilog") is None:
-        raise ModelError("iverilog is not on PATH")
-    for path in RTL:
-        if not path.is_file():
-            raise ModelError(f"{path}: no such file")
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(Path(folder) / VVP)] + [str(path) for path in RTL],
-                            capture_output=True, text=True)
-    if result.returncode:
-        raise ModelError(f"iverilog failed: {(result.stderr or result.stdout).strip()[:400]}")
+def search_image():
+    try:
+        return logic.built_image(logic.COSIM_IMAGE, logic.rtl_sources() + [logic.COSIM], "cosim")
+    except logic.BenchError as error:
+        raise ModelError(str(error)) from None
 
 
 # Reading the run
@@ -234,13 +226,12 @@ def reaches(target, low, high):
 
 # Bench
 
-def run_search(folder, parameters, supply, vtune, method=SEARCH_METHOD, step=SEARCH_STEP, targets=TARGETS):
+def run_search(folder, parameters, supply, vtune, image, method=SEARCH_METHOD, step=SEARCH_STEP, targets=TARGETS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     osdi = vcomodel.check_osdi(folder)
-    compile_search(folder)
     plan = slots(targets)
-    log = vcomodel.run_spice(folder, "search", deck(parameters, supply, vtune, plan, method, step),
+    log = vcomodel.run_spice(folder, "search", deck(parameters, supply, vtune, plan, image, method, step),
                              extra_osdi=(osdi,))
     return read_search(folder, plan, supply, log)
 
@@ -258,12 +249,13 @@ def bench(folder, header, netlist):
     middle = float(environment("SIGNOFF_VTUNE_MID"))
     high = float(environment("SIGNOFF_VTUNE_MAX"))
     vcomodel.check_osdi(folder)
+    image = search_image()
     parameters = vcomodel.extract(folder, header, netlist, list(vcomodel.BANDS), vdd=supply, vtune=middle)
     vcomodel.write_parameters(folder, parameters)
     for name, value in parameters.values.items():
         print(f"parameter {name} {value:.6g} from {parameters.sources[name]}")
 
-    results = run_search(folder, parameters, supply, middle)
+    results = run_search(folder, parameters, supply, middle, image)
     ends = tuning_ends(folder, parameters, sorted({result["code"] for result in results}), low, high, supply)
 
     misses = 0

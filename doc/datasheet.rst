@@ -857,9 +857,11 @@ dividers and their reset as schematics) with the RTL in ngspice's d_cosim
 through bridges with 10 to 30 ps edges, target 192, vtune at 0.6 V through
 1 kohm and 10 pF, and the code driven onto band0 to band2 through 1 kohm.
 After done it steps vtune to 0.2 V and then 1.0 V and reads the settled
-frequency at each. It runs with an 8 ps time step, where the other
-whole-IP benches take 4 ps, to keep the 1.1 us run to about six CPU
-minutes. Source E.
+frequency at each. It runs with an 8 ps time step and ngspice's default
+trapezoidal method and tolerances, where the other whole-IP benches take
+4 ps, gear and reltol=1e-4, to keep the 1.1 us run to about six CPU
+minutes. With gear and reltol=1e-4 at 8 ps the run at tt took over twice as
+long. Source E.
 
 .. list-table::
    :header-rows: 1

@@ -359,10 +359,12 @@ of the 9 minutes at each corner, the search bench 17.5, the flow 5.3 and the
 logic bench under 1. The search bench runs about 1.1 us of the whole IP with
 the dividers at each corner. Three ways of making room were tried:
 
-* The search bench at an 8 ps time step in place of 4 ps. It halves its CPU
-  time and reads the tank 0.08 % (1.9 MHz) low at tt in a 300 ns run, and
-  its band ranges agree with the tune bench's to within 1 MHz, so it was
-  kept.
+* The search bench at an 8 ps time step in place of 4 ps. It cuts its CPU
+  time by 40 % and reads the tank 0.08 % (1.9 MHz) low at tt in a 300 ns
+  run, and its band ranges agree with the tune bench's to within 1 MHz, so
+  it was kept. The deck keeps its own sources and so runs with ngspice's
+  default trapezoidal method and tolerances. Taking the shared bench sources
+  (gear, reltol=1e-4) more than doubled its run at tt, so that was not kept.
 * The tune bench at 8 ps. Its band ends at tt came out 0.3 to 0.4 % low
   (cover_high 2.677 against 2.688 GHz), so it was not kept. The d_cosim
   events in the search bench force short steps often enough that its error

@@ -63,10 +63,24 @@ def test_totals_must_match_lines():
         logic.parse(KNOWN.replace("case_failures = 1", "case_failures = 0"))
 
 
-def test_missing_iverilog_fails(tmp_path):
+def test_missing_vvp_fails(tmp_path):
     env = dict(os.environ, PATH=str(tmp_path), SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")],
                             env=env, capture_output=True, text=True)
     assert result.returncode != 0
-    assert "iverilog not found" in result.stderr
+    assert "vvp not found" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_missing_or_stale_image_fails(tmp_path):
+    source = tmp_path / "search.sv"
+    source.write_text("module search; endmodule\n")
+    image = tmp_path / "search.vvp"
+    with pytest.raises(BenchError, match="missing: run make logic"):
+        logic.built_image(str(image), [str(source)], "logic")
+    image.write_text("image\n")
+    os.utime(source, (image.stat().st_mtime + 10,) * 2)
+    with pytest.raises(BenchError, match="older than"):
+        logic.built_image(str(image), [str(source)], "logic")
+    os.utime(image, (source.stat().st_mtime + 10,) * 2)
+    assert logic.built_image(str(image), [str(source)], "logic") == str(image)

@@ -79,7 +79,7 @@ The band search's own rows follow. The logic and flow benches have no corner of 
 | flow_setup_slack (ns, slow library, 5 % derate) | flow | at least 0 | 0.165 | | |
 | flow_hold_slack (ns, fast library, 5 % derate) | flow | at least 0 | 0.122 | | |
 
-The search bench steps vtune to 0.2 and then 1.0 V after done and reads the settled frequency at each, and its ranges agree with the tune bench's to within 1 MHz. It runs at an 8 ps time step, where the other whole-IP benches take 4 ps (`doc/failures.rst`). The datasheet's section on the band search gives the sequence, its ports, what it does in each error case and the flow's figures.
+The search bench steps vtune to 0.2 and then 1.0 V after done and reads the settled frequency at each, and its ranges agree with the tune bench's to within 1 MHz. It runs at an 8 ps time step with ngspice's default trapezoidal method and tolerances, where the other whole-IP benches take 4 ps with gear and reltol=1e-4 (`doc/failures.rst`). The datasheet's section on the band search gives the sequence, its ports, what it does in each error case and the flow's figures.
 
 div2p starts 68.7 ns after en at tt, 86.9 ns at slow and 54.8 ns at fast_50c in the clock bench, after 20 ns of en low it starts again after the same delay, and both outputs stay low until then. The first rise of each divider output after the reset releases follows the reset, at no particular phase of the clock, so its first period may be short; the divider bench counts periods from each output's second rise. While en is low the IP draws 63.9 uA at tt, as before the dividers. The datasheet's section on the first divider gives the timing plot and the nominal duty cycles.
 
@@ -164,7 +164,7 @@ Other targets:
 | `make rules` | checks LU.b and the wide-metal spacing rules on the core (`layout/rules.py`) |
 | `make doc/core_layout.png` | draws the layout picture |
 | `make model` | compiles `model/oravo_vco.va` with OpenVAF into `build/model/oravo_vco.osdi` |
-| `make logic` | compiles the band search's Icarus testbench into `build/logic/` (the logic bench compiles its own copy in its run folder) |
+| `make logic` | compiles the band search's Icarus testbench into `build/logic/`, which the logic bench runs and refuses when it is older than its sources |
 | `make cosim` | compiles the band search with its d_cosim wrapper for the search and searchmodel benches |
 | `make flow` | runs the stock OpenROAD flow on the band search into `build/flow/` and prints its violations and slacks (`flow/run.sh`) |
 | `make hot110` | runs the benches once at the fast corner (110 C) on a copy with the varactor well diode bypassed, outside CI (`doc/crossings.rst`); `BENCHES="model pnoise"` picks benches |
