@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The Verilog-A model at the corner searching its band with the band search RTL in d_cosim."""
 
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -37,6 +38,10 @@ MAX_TRIALS = 4
 # enough for its zero crossings.
 SEARCH_METHOD, SEARCH_STEP, OUTPUT_STEP = "trap", 10e-12, 20e-12
 EDGE = 10e-12
+
+# the d_cosim image in the run folder, and what ngspice says when it has no ports
+COSIM_NAME = "search_cosim.vvp"
+COSIM_MISMATCH = "mismatched XSPICE/co-simulator"
 
 
 @dataclass
@@ -231,8 +236,14 @@ def run_search(folder, parameters, supply, vtune, image, method=SEARCH_METHOD, s
     folder.mkdir(parents=True, exist_ok=True)
     osdi = vcomodel.check_osdi(folder)
     plan = slots(targets)
-    log = vcomodel.run_spice(folder, "search", deck(parameters, supply, vtune, plan, image, method, step),
+
+    # Icarus reads the image by a plain name in the run folder. Given an absolute path,
+    # ivlng started with no ports and the search never ran, with only a warning.
+    shutil.copyfile(image, folder / COSIM_NAME)
+    log = vcomodel.run_spice(folder, "search", deck(parameters, supply, vtune, plan, COSIM_NAME, method, step),
                              extra_osdi=(osdi,))
+    if COSIM_MISMATCH in log:
+        raise ModelError(f"search.log: the band search did not connect to its bridges ({COSIM_MISMATCH})")
     return read_search(folder, plan, supply, log)
 
 

@@ -375,3 +375,17 @@ the dividers at each corner. Three ways of making room were tried:
 The CI run of commit b491e0a took 261 CPU minutes in all. The overrun is
 listed in signoff/pending (cpu_budget), and the README gives each bench's
 share.
+
+Band search image given by its absolute path
+--------------------------------------------
+
+When the searchmodel bench was changed to run the image that ``make cosim``
+builds, it gave d_cosim that image by its absolute path. In the CI run of
+commit 5f134e4 ngspice then warned that the co-simulator had no inputs and no
+outputs (``mismatched XSPICE/co-simulator input counts: 16/0``), the search
+never ran, and every target counted as a miss (search_misses 17 at tt, slow
+and fast_50c). The run stayed SIGNOFF OPEN because the row's pending entry
+for the fast corner covers the whole row, and the miss was found by reading
+each corner's figure. The bench now copies the image into its run folder
+and passes its plain name, as the search bench's deck gets it from signoff,
+and it fails when ngspice prints that warning.

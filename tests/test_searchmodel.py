@@ -45,9 +45,9 @@ def test_deck_drives_the_band_pins_from_the_search():
     for band in vcomodel.BANDS:
         for name in ("cband",) + vcomodel.BAND_PARAMETERS:
             parameters.set(f"{name}_b{band}", 1.0, "test")
-    text = searchmodel.deck(parameters, SUPPLY, 0.6, searchmodel.slots([176, 208]), "/images/search_cosim.vvp")
+    text = searchmodel.deck(parameters, SUPPLY, 0.6, searchmodel.slots([176, 208]), searchmodel.COSIM_NAME)
     assert "nvco tp tn vtune c0 c1 c2 vdd vco" in text
-    assert 'sim_args=["/images/search_cosim.vvp"]' in text
+    assert 'sim_args=["search_cosim.vvp"]' in text
     assert "cband_b7=1" in text
     assert text.count("meas tran") == 2 * (6 + 3 * searchmodel.MAX_TRIALS)
 
