@@ -372,7 +372,7 @@ the dividers at each corner. Three ways of making room were tried:
 * ``.options klu`` in the bench sources. The startup bench at tt took the
   same CPU time and gave the same figures, so it was not kept.
 
-The CI run of commit b491e0a took 261 CPU minutes in all. The overrun is
+The CI run of commit b491e0a took 261 CPU minutes in all, and that of 2232f36, with the same figures, 279. The overrun is
 listed in signoff/pending (cpu_budget), and the README gives each bench's
 share.
 

@@ -123,7 +123,7 @@ That `.ci/run` took 42 minutes (42:17) on 8 cores and 261 CPU minutes (user and 
 | logic | 4, and 4 for the planted logic fault | 0.5 | 0.1 |
 | flow, bufloop | 4 each | under 0.1 | |
 
-The stock flow itself runs in the build (`make flow`, before `signoff run`) and took 3 minutes of wall time and 5.3 CPU minutes with two threads when it was run alone on the work tree of that commit. The Python tests take 3 minutes. The longest single run is the searchmodel bench's at fast_50c (9.2 minutes), whose block runs for the model's parameters in all eight bands take most of it. signoff starts runs in the order of the benches in the configuration, and in that run the search bench's runs started 30 minutes in and ended the check. Listing the band search's benches first was tried in the CI run of commit 5f134e4: the check then took 43:46 and 281 CPU minutes, every bench a little slower while the whole-IP runs overlapped, so the order was put back. The fast-corner runs stop at their first time point, so they take almost nothing. The dividers and their reset add 79 transistors to the oscillator's 59 transistors and 10 varactors, and a whole-IP run takes about twice as long with them, which is why the benches that read only the tank run `oravo_osc`. `make` itself (the clock bench at tt without samples, whole IP) takes about 9 minutes on one core: the clock bench's tt run took 8.6 minutes in the CI run of 8b4ed44, where it shared the machine with other runs.
+The stock flow itself runs in the build (`make flow`, before `signoff run`) and took 3 minutes of wall time and 5.3 CPU minutes with two threads when it was run alone on the work tree of that commit. The Python tests take 3 minutes. The longest single run is the searchmodel bench's at fast_50c (9.2 minutes), whose block runs for the model's parameters in all eight bands take most of it. signoff starts runs in the order of the benches in the configuration, and in that run the search bench's runs started 30 minutes in and ended the check. Listing the band search's benches first was tried in the CI run of commit 5f134e4 and gave 43:46 and 281 CPU minutes, so the order was put back. The CI run of commit 2232f36, in the order of b491e0a and with the same figures, then took 45:00 and 279 CPU minutes, every bench a few percent slower than in the run of b491e0a, so the spread between runs on this machine is as large as what the order changed. The fast-corner runs stop at their first time point, so they take almost nothing. The dividers and their reset add 79 transistors to the oscillator's 59 transistors and 10 varactors, and a whole-IP run takes about twice as long with them, which is why the benches that read only the tank run `oravo_osc`. `make` itself (the clock bench at tt without samples, whole IP) takes about 9 minutes on one core: the clock bench's tt run took 8.6 minutes in the CI run of 8b4ed44, where it shared the machine with other runs.
 
 Open items are listed in `signoff/pending`, which CI prints: the fast-corner rows, the core's capacitance budget, the CPU time of the whole check, and the drawn bias, buffer and divider leaves, which come in a later release. Design failures met so far are in `doc/failures.rst`, the design review table with the test that covers each finding is in `doc/design_review.rst`, and the hot corner estimate, the crossings and the tables of tank loss and tail headroom by element are in `doc/crossings.rst`.
 
