@@ -115,7 +115,9 @@ Ports
    * - en
      - input
      - CMOS
-     - high runs the oscillator, low stops the tail and holds outp and outn low
+     - high runs the oscillator, low stops the tail and holds outp and outn
+       low. Must be held low while vdd comes up and rise at least 80 ns
+       after vdd and ibias reach their levels (power-up run below)
    * - band0, band1, band2
      - input
      - CMOS
@@ -384,8 +386,14 @@ the extracted transistors, so both are marked M and E.
 Enable, start-up and supply current
 -----------------------------------
 
-The bias block runs whenever vdd and ibias are present, so the tail's gate
-filter is charged and vbp is set before en rises. While en is low the tail's
+The bias block runs whenever vdd and ibias are present. Its filter
+capacitor is returned to vdd, so a fast supply ramp lifts the tail's gate
+with vdd, and only the reference current pulls it down again. vbp is
+mirrored from the same gate and follows it. The tail's gate filter
+therefore takes about 100 ns to charge after power-up, so en must be held
+low while vdd comes up and rise at least 80 ns after vdd and ibias are
+present. That is the least wait with which start-up and the dividers' reset
+still hold at slow (power-up run below). While en is low the tail's
 series switch is open, each buffer's first inverter is pulled up and both
 outputs are held low. Most of the current drawn while disabled is the vbp
 generator's (four mirror units, each carrying about a sixth of the
@@ -403,7 +411,8 @@ take that first step for an edge. We therefore treat the clock as valid from
 the clock settle time in the table below, after which every cycle of both
 outputs swings over 90 % of vdd with a duty cycle within 50 +- 3 %. The
 dividers beside the oscillator are held in reset until 54.7 to 86.4 ns after
-en, which covers every corner simulated (First divider and its reset).
+en, which covers the clock's start when en rises after that wait (First
+divider and its reset).
 
 .. list-table::
    :header-rows: 1
@@ -451,6 +460,81 @@ in band 0 to 3.3 mA in band 7 at tt.
 .. image:: startup.png
 
 .. image:: clock.png
+
+The wait of 80 ns comes from one run of the whole IP at slow (core
+extracted, the other leaves as schematics) on commit ded3689. vdd and ibias
+ramp from 0 in 1 ns, the band pins follow vdd (band 7), vtune is 0.2 V
+through 1 kohm with 10 pF, outp and outn carry 20 fF and div2p and div2n
+10 fF, and en rises 0 to 100 ns after vdd and ibias reach their levels, in
+steps of 5 or 10 ns. The deck is the clock bench's whole IP with these
+sources, measured as the startup and clock benches measure, and is not kept
+as a bench. In that run the tail's source-gate voltage reaches 90 % of its
+final 0.50 V 101 ns after the ramp. Every bench of the project starts with
+the supply at its level and en low, so there the bias has settled before en
+rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - en after vdd and ibias (ns)
+     - amplitude within 10 % after en (ns)
+     - frequency within 0.5 % after en (ns)
+     - clock valid after en (ns)
+     - reset release after en (ns)
+     - divider edges before the clock is valid
+   * - 0
+     - 212.3
+     - 164.4
+     - 171.2
+     - 85.8
+     - 21
+   * - 10
+     - 202.2
+     - 153.4
+     - 160.7
+     - 86.4
+     - 23
+   * - 20
+     - 192.4
+     - 144.5
+     - 151.3
+     - 86.4
+     - 21
+   * - 75
+     - 134.4
+     - 85.5
+     - 92.3
+     - 86.4
+     - 21
+   * - 80
+     - 128.3
+     - 79.5
+     - 86.3
+     - 86.4
+     - 0
+   * - 90
+     - 114.3
+     - 64.5
+     - 71.3
+     - 86.4
+     - 0
+   * - 100
+     - 98.2
+     - 46.4
+     - 52.7
+     - 86.4
+     - 0
+
+With en rising together with a fast supply ramp, start-up misses the 200 ns
+limit at slow, and the dividers' reset, which times its release from en
+alone, releases long before the late clock is valid, so the dividers give
+edges before it. Start-up meets 200 ns from a delay of 20 ns, and the
+dividers stay quiet from 80 ns. At 80 ns the clock is valid only 0.1 ns
+before the reset releases, so that delay leaves no margin at slow, and at
+90 ns the margin is 15 ns. Earlier runs with en rising with the supply,
+which were not repeated for this page, gave divider edges before the clock
+was valid at tt and at ff, 1.26 V, 110 C as well. The delayed en was run at
+slow only.
 
 Tuning
 ------
@@ -771,7 +855,8 @@ drives the code itself.
 A search starts when en rises with auto high, or when auto rises while en is
 high. en clears the whole block at once and its release is taken on ref
 through two flops, so the first steps below count from the second ref edge
-after en.
+after en. Holding en low while vdd comes up, as the en pin requires, also
+clears the band search.
 
 .. list-table::
    :header-rows: 1

@@ -386,3 +386,9 @@ corner named, in the run named in the README's results table unless stated.
        landing commit of the drawn leaves.
      - Comes with the drawn leaves' 110 C runs (signoff/pending); until
        then the README says which run its 110 C figures came from.
+   * - U1
+     - At slow, en rising just after a 1 ns supply ramp: amplitude settled
+       212 ns after en, 21 early divider edges.
+     - medium
+     - CF stays on vdd for pushing. en rises 80 ns after vdd and ibias.
+     - Datasheet's power-up run.

@@ -136,7 +136,7 @@ The coil is not drawn. It is a five-element pi model (series L and R, feedback c
 | vdd | supply | 1.14 to 1.26 V | shared with switching logic |
 | vss | ground | 0 V | also the substrate |
 | ibias | input | 100 uA sunk by the bench | present whenever vdd is |
-| en | input | CMOS | high runs the oscillator, low stops the tail and holds both outputs low |
+| en | input | CMOS | high runs the oscillator, low stops the tail and holds both outputs low. Held low while vdd comes up, and raised at least 80 ns after vdd and ibias reach their levels (power-up run at slow on commit ded3689, datasheet's section on enable) |
 | band0, band1, band2 | input | CMOS | binary band code, 7 is the lowest band, used while auto is low |
 | vtune | input | 0.2 to 1.0 V | varactor wells |
 | outp, outn | output | CMOS | 20 fF per side, plus the first divider's input (under 6 fF, divider bench) and its 2 fF wire |
